@@ -16,7 +16,7 @@ rrange range0 range 1k
 * the linear regulator and the comparator, with no buck
 xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
-xamp vin 0 vrefa vfb iamp vout sense x x nd nd jeslar_amp
+xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
 xcore vin 0 sense vrefc range icmp outp outn jeslar_cmp_core
 xcout vin 0 outp outn idrv cmp jeslar_cmp_out
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6

@@ -21,7 +21,7 @@ vbx xg xd dc 0 ac 0
 ibx 0 xd dc 0 ac 0
 vbn ng nd dc 0 ac 0
 ibn 0 nd dc 0 ac 0
-xamp vin 0 vrefa inn iamp vout sense xd xg nd ng jeslar_amp
+xamp vin 0 vrefa inn iamp vref vout sense xd xg nd ng ad ad bd bd jeslar_amp
 
 * idle power stage and the inductor path
 xpower vin 0 vin 0 lx jeslar_power
@@ -40,11 +40,20 @@ iload vout 0 {iload}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vfb) v(inn) v(xd) v(xg) v(nd) v(ng) i(vbo) i(vbx) i(vbn) v(vout)
+save v(vfb) v(inn) v(xd) v(xg) v(nd) v(ng) i(vbo) i(vbx) i(vbn) v(vout) v(ad) v(bd) @n.xbias.xmn1.nsg13_hv_nmos[ids] @n.xamp.xmp.nsg13_hv_pmos[ids] @n.xamp.xms.nsg13_hv_pmos[ids] @n.xamp.xmn.nsg13_hv_nmos[ids] @n.xamp.xma.nsg13_hv_pmos[ids] @n.xamp.xmb.nsg13_hv_nmos[ids]
 
 op
 let vout_dc = v(vout)
 echo "vout_op_v = $&vout_dc"
+let ad_op_v = v(ad)
+let bd_op_v = v(bd)
+let bias_op_ua = 1e6*@n.xbias.xmn1.nsg13_hv_nmos[ids]
+let mp_op_ma = 1e3*@n.xamp.xmp.nsg13_hv_pmos[ids]
+let ms_op_ua = 1e6*@n.xamp.xms.nsg13_hv_pmos[ids]
+let mn_op_ma = 1e3*@n.xamp.xmn.nsg13_hv_nmos[ids]
+let ma_op_ma = 1e3*@n.xamp.xma.nsg13_hv_pmos[ids]
+let mb_op_ma = 1e3*@n.xamp.xmb.nsg13_hv_nmos[ids]
+print ad_op_v bd_op_v bias_op_ua mp_op_ma ms_op_ua mn_op_ma ma_op_ma mb_op_ma
 
 * each point: voltage injection, then current injection, combined by the
 * general feedback theorem into the return ratio t

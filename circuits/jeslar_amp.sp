@@ -1,4 +1,4 @@
-.subckt jeslar_amp VIN GND INP INN IB VOUT SENSE XD XG ND NG
+.subckt jeslar_amp VIN GND INP INN IB REF VOUT SENSE XD XG ND NG AD AG BD BG
 * bias lines
 * 10 uA unit at 0.5 uA/um and l = 2 um, gm/id near 17 /V
 xbp IB IB VIN VIN sg13_hv_pmos w=10u l=2u ng=2
@@ -98,4 +98,39 @@ xmdc z md GND GND sg13_hv_nmos w=5u l=0.5u ng=2
 xzr z IB VIN VIN sg13_hv_pmos w=20u l=2u ng=4
 xmzd z z GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmzx XD z GND GND sg13_hv_nmos w=40u l=0.45u ng=4
+
+* transient enhancement
+* window detector, vout against ref, 20 uA a side
+xwt wt nb GND GND sg13_hv_nmos w=36u l=2u ng=8
+xw1 w1 VOUT wt GND sg13_hv_nmos w=40u l=1u ng=4
+xw2 w2 REF wt GND sg13_hv_nmos w=40u l=1u ng=4
+xp1 w1 w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xp2 w2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xc2 n2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+
+* source side: 2 i1 up against i2 down, so the drive pulls ad down only
+* once vout sits a window below ref
+xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
+xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+* clamp holds ad where the auxiliary source idles at 20 uA; its wells are
+* tied to their sources, because the stack must fit under 1.6 V at slow_cold
+xqi qi nb GND GND sg13_hv_nmos w=2.25u l=2u ng=1
+xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
+xq2 qi qi q1 q1 sg13_hv_pmos w=2u l=0.45u ng=1
+xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
+* auxiliary source and its 1:20 replica
+xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
+xmar rd AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
+
+* sink side: i1 up against 2 i2 down
+xpc BD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xnc BD n2 GND GND sg13_hv_nmos w=20u l=0.45u ng=2
+* clamp holds bd where the auxiliary sink idles at 20 uA
+xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
+xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
+xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
+xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
+* auxiliary sink
+xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
 .ends

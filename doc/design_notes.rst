@@ -143,3 +143,78 @@ too slow. The pair now runs at 48 uA each with a second stage an eighth of
 its size, its bias is kicked up at turn-on, and the first stage's output is
 held through about 20 ns of blanking, which also stopped a false trip at
 fast_hot. The trip is skewed early by the wider input device.
+
+Output stage split by function
+------------------------------
+
+The step rows and the margins of the X loop were still missed with the
+first transistor netlist (undershoot 94 to 102 mV, overshoot 89 to 104 mV,
+10 degrees at 15 mA and slow_cold). The candidates below were compared on
+the output bench (linear regulator alone, 0 to 15 mA and back in 100 ns,
+then a hand-over from 2 mA sourcing to 13 mA sinking) at slow_cold and tt,
+and on the loop bench. Figures are from the schematic. The whole-circuit
+step is the judge.
+
+Attempt 1, window integrator on auxiliary devices. A detector pair
+compares VOUT with VREF at 20 uA a side. Its mirrors are skewed 2:1, so the
+gate of an 800 um auxiliary source is pulled down only once VOUT is about
+25 mV low (18 mV at slow_cold, where nVt is smaller), and the gate of a
+400 um auxiliary sink is pushed up once VOUT is as far high. Each gate
+integrates the difference current and is held at rest by a clamp that sets
+an idle current of 9 to 51 uA. The source has a 1:20 replica into the
+cascode of the pass device's replica. The first clamp stacked two PMOS
+diodes with their wells on VIN, and at slow_cold the stack did not fit
+under 1.6 V, so the auxiliary source idled at 0.2 uA and its gate had to
+fall 0.3 V before it conducted. With the wells tied to the sources the
+clamp holds. The output bench gave an undershoot of 94.9 and 86.0 mV and a
+release overshoot of 56.9 and 59.4 mV at slow_cold and tt; the whole-circuit
+step gave 88.2, 85.7 and 81.7 mV of undershoot and 85.5, 77.9 and 72.7 mV
+of overshoot at slow_cold, tt and fast_hot. Steady switching at tt was
+unchanged (ripple 19.0 mV, efficiency 74.4 %). The undershoot stays high
+because the VOUT minimum comes 15 to 20 ns into the edge: the load has
+drawn 17 pC by then, and a gate of about 4 pF driven by the detector's
+40 uA cannot move the 0.3 V that the auxiliary source needs within that
+time. A doubled detector tail changed the undershoot by under 1 mV.
+This is the version kept.
+
+Attempt 2, exponential drive. The detector's difference current was turned
+into a voltage across 20 kohm referred to a replica gate voltage, which
+drove NMOS devices that sank current from the auxiliary gates, so the drive
+grew exponentially once VOUT left the window. The gain from VOUT to the
+drive was about one e-fold every 4 mV, the path acted as a relay, and both
+auxiliary devices turned on together in a limit cycle of about 120 mV peak
+to peak at slow_cold. A proportional path of the gain that the step needs
+(0.4 S) would cross over near 600 MHz on 100 pF, far above the poles of
+the auxiliary mirrors, so the path must integrate and take its damping from
+the small-signal stage.
+
+Attempt 3, slope path and X loop load. With attempt 1 in place, the
+capacitor that couples VOUT into the common-gate pull-down of X was raised
+from 10 to 30 and 60 pF. The output bench undershoot fell to 79.8 and
+76.8 mV at slow_cold, and the whole-circuit step with 60 pF gave 80.0 and
+69.5 mV at slow_cold and tt, with 75 to 76 mV of overshoot, but the X loop
+fell to 22.7 degrees at 3.5 mA and 9.0 degrees at 15 mA, slow_cold. Loading
+X with 1/40 of MP instead of 1/80 and removing the triode switch of the
+damping branch gave 70, 44.9 and 44.9 degrees at 0, 3.5 and 15 mA at
+slow_cold, but 18.8 degrees at 15 mA at tt, where the sense device carries
+18 uA rather than 5 uA and the pass device's g_m is higher, and the
+undershoot rose to 97 mV. A 1/20 load gave 36.4 degrees at 15 mA at tt and
+would return 750 uA through the filtered sink at full load, which costs
+about 1.3 mW at 15 mA. A 2 kohm and 10 pF damping branch reached 50 degrees
+at 15 mA and slow_cold but 23.8 degrees at tt, and raised the undershoot to
+113 mV. None of these holds 45 degrees at every corner with the step rows
+improved, so they were not kept.
+
+Analysis. The undershoot row needs the output current to follow a
+0.15 mA/ns ramp within about 9 ns of its start on 100 pF, and a level
+window of 25 mV is crossed about 6 ns into the edge. An integrating path
+with K of 5e6 S/s reaches that only once its devices are in strong
+inversion, where the gate capacitance of a 15 mA device is 3 to 5 pF, so
+the path needs a few hundred microamperes of drive at its first
+nanoseconds while idling within about 100 uA. A class-AB driver for the
+auxiliary gates (a drive that grows with the error without a relay's
+gain), or a pre-charged gate held near its threshold, is the next step.
+The X loop needs a load at X that tracks g_m of the pass device without
+returning its current through the supply, which a 1/N diode does not give
+below N of about 20. The rows undershoot, overshoot, phase_margin,
+loop_sourcing and loop_sinking remain pending with these figures.

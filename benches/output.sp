@@ -1,0 +1,59 @@
+jeslar output stage on load steps, linear regulator alone
+.param vdd=1.7
+.include circuits/jeslar_bias.sp
+.include circuits/jeslar_rnet.sp
+.include circuits/jeslar_amp.sp
+.include circuits/jeslar_power.sp
+
+* supplies and reference
+vsupply vs 0 {vdd}
+rsupply vs vin 0.2
+vref vref0 0 1.1
+rref vref0 vref 50
+
+xbias vin 0 iamp icmp idrv izcd jeslar_bias
+xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
+xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
+xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
+
+* idle power stage and the inductor path
+xpower vin 0 vin 0 lx jeslar_power
+lout lx lr 130u
+rout lr vout 13.6
+
+* other bias outputs loaded as their blocks load them
+xpc icmp icmp vin vin sg13_hv_pmos w=10u l=2u ng=2
+xpd idrv idrv vin vin sg13_hv_pmos w=10u l=2u ng=2
+xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
+
+* 0 to 15 mA and back in 100 ns, then the hand-over of a release: the
+* linear current goes from 2 mA sourcing to 13 mA sinking in 100 ns and
+* returns to zero as the inductor would empty
+iload vout 0 pwl(0 0 1u 0 1.1u 15m 3u 15m 3.1u 0 4.5u 0 5u 2m 5.1u 2m
++ 5.2u -13m 6.7u 0 7.5u 0)
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) @n.xamp.xma.nsg13_hv_pmos[ids] @n.xamp.xmb.nsg13_hv_nmos[ids]
+tran 0.5n 7.5u 0 1n
+rusage time
+meas tran v_rest find v(vout) at=0.95u
+meas tran v_low min v(vout) from=1u to=3u
+meas tran v_high max v(vout) from=3u to=4.5u
+meas tran v_before find v(vout) at=5.15u
+meas tran v_handover max v(vout) from=5.1u to=7.5u
+let undershoot_mv = 1000*(v_rest - v_low)
+let overshoot_mv = 1000*(v_high - v_rest)
+let handover_mv = 1000*(v_handover - v_rest)
+* idle of the auxiliary devices, which sets how fast they start
+meas tran source_idle find @n.xamp.xma.nsg13_hv_pmos[ids] at=0.95u
+meas tran sink_idle find @n.xamp.xmb.nsg13_hv_nmos[ids] at=0.95u
+let aux_source_idle_ua = 1e6*source_idle
+let aux_sink_idle_ua = 1e6*sink_idle
+print undershoot_mv overshoot_mv handover_mv aux_source_idle_ua aux_sink_idle_ua
+set wr_singlescale
+set wr_vecnames
+wrdata output.dat v(vout) v(ad) v(bd) v(x) v(nd) v(xamp.v2)
+.endc
+.end
