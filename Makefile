@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
-.PHONY: all gmid test signoff steady readme clean
+.PHONY: all gmid test signoff steady readme crossings clean
 
 all: gmid test signoff
 
@@ -42,6 +42,15 @@ steady:
 
 readme:
 	$(PYTHON) tools/readme_results.py
+
+# crossing corners, outside CI. A FAIL or OPEN verdict still gets its table;
+# only a run that could not start (exit 2 or above) stops the target.
+CROSSINGS ?= crossings/jeslar_crossings.toml
+
+crossings:
+	status=0; $(SIGNOFF) run $(CROSSINGS) || status=$$?; \
+	if [ $$status -gt 1 ]; then echo "make crossings: signoff run stopped with exit $$status" >&2; exit $$status; fi
+	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS) --out doc/crossings.rst
 
 clean:
 	rm -rf build .pytest_cache
