@@ -143,3 +143,30 @@ too slow. The pair now runs at 48 uA each with a second stage an eighth of
 its size, its bias is kicked up at turn-on, and the first stage's output is
 held through about 20 ns of blanking, which also stopped a false trip at
 fast_hot. The trip is skewed early by the wider input device.
+
+Output stage at the crossing corners
+------------------------------------
+
+The first crossing run (``make crossings``, schematic) missed the rows of
+the output stage that are pending at the sign-off corners, and four of
+them by more than at any sign-off corner. Every other row held at every
+crossing. The outer loop keeps 75 to 90 degrees, so the loop misses are the
+X loop while sourcing and the MN loop while sinking. The sign-off figures
+are from the schematic run of ``signoff/jeslar.toml`` of 2026-12-22 21:19
+UTC.
+
+=================  ==================  ============  ==============================
+Row                Worst at crossings  Corner        Worst at sign-off corners
+=================  ==================  ============  ==============================
+``phase_margin``   17.7 deg at 15 mA   slow_bcs      10.1 deg, slow_cold
+``loop_sourcing``  36.7 deg at 3.5 mA  slow_bcs      36.8 deg, slow_cold
+``loop_sinking``   22.5 deg at -5 mA   fast_wcs      24.9 deg, fast_hot
+``undershoot``     117.8 mV            slow_hot      102.2 mV, slow_cold
+``overshoot``      166.1 mV            slow_hot      104.1 mV, slow_cold
+=================  ==================  ============  ==============================
+
+The causes are those of the entries above: the X loop's gain follows g_m
+of the pass device, and the sink path starts late after a release. Why the
+step is worse at slow_hot than at slow_cold has not been analysed. No fix
+is made to the present output stage, since it is being replaced, and the
+same command runs these rows on the new one.

@@ -88,6 +88,20 @@ where a row asks for it, and judges each figure. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
+## Crossing corners
+
+`make crossings` runs `signoff run crossings/jeslar_crossings.toml` and
+writes its figures into `doc/crossings.rst`. The configuration holds the
+cells and benches of `signoff/jeslar.toml` with corners of its own:
+transistors crossed against passives, supply and temperature (slow_hot,
+fast_hot_low, slow_bcs, fast_wcs), and sf and fs at both temperature ends
+for the comparator and the driver bench. Each block's shortest bench runs
+once at each corner without mismatch, and the step and steady benches run
+at slow_hot and fast_hot_low. CI runs only the configurations in
+`signoff/`, so it does not run these corners. The table is written whatever
+the verdict, misses and failed runs included, and the target fails only
+when the run could not start or its report can't be read.
+
 ## Layout of the project
 
 | path | contents |
@@ -97,8 +111,10 @@ failed is on the pending list.
 | `jeslar_measure/` | waveform measurements the decks' post scripts call |
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
-| `doc/` | design review, design notes, plots |
+| `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
+| `doc/` | design review, design notes, crossing corners, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `crossings/` | the crossing-corner configuration, which CI does not run |
 
 ## Ports
 
