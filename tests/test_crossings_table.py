@@ -103,6 +103,7 @@ def test_row_missing_from_report_fails(tmp_path, capsys):
     ("lower_trip,slow_hot range=0,-71.8937x,mV,schematic", "has value"),
     ("lower_trip,slow_hot range=1,-71.8937,mV,schematic", "not a condition"),
     ("lower_trip,tt range=0,-71.8937,mV,schematic", "names no corner"),
+    ("lower_trip,slow_hot range=0 at,-71.8937,mV,schematic", "not a condition"),
 ])
 def test_garbled_values_fail(tmp_path, capsys, line, message):
     lines = (CASES / "values.csv").read_text().splitlines()

@@ -108,8 +108,9 @@ def load_values(path, config):
         corner, _, rest = (row["where"] or "").strip().partition(" ")
         if corner not in corners:
             raise TableError(f"{path}:{line}: '{row['where']}' names no corner of the configuration")
-        condition = dict(CONDITION.findall(rest))
-        if condition not in expected_conditions(specs[name]):
+        tokens = [CONDITION.fullmatch(token) for token in rest.split()]
+        condition = {found[1]: found[2] for found in tokens if found}
+        if None in tokens or condition not in expected_conditions(specs[name]):
             raise TableError(f"{path}:{line}: '{rest}' is not a condition of row {name}")
         try:
             value = float(row["value"])
@@ -183,9 +184,13 @@ def corner_table(config):
     for corner in config["corner"]:
         benches = sorted({spec["figure"].split(".")[0] for spec in config["spec"]
                           if corner["name"] in spec.get("corners", [corner["name"]])})
-        passives = sorted({corner.get(key, "typ") for key in ("res", "cap", "hbt")})
+        passives = {key: corner.get(key, "typ") for key in ("res", "cap", "hbt")}
+        if len(set(passives.values())) == 1:
+            passives = passives["res"]
+        else:
+            passives = ", ".join(f"{key} {value}" for key, value in passives.items())
         lines.append([corner["name"], corner.get("process", ""), f"{corner['vdd']:g}",
-                      f"{corner['temp']:g}", " and ".join(passives), ", ".join(benches)])
+                      f"{corner['temp']:g}", passives, ", ".join(benches)])
     return list_table(["Corner", "Process", "VIN (V)", "Temperature (C)", "Passives", "Benches"],
                       lines, [14, 8, 8, 10, 10, 40])
 
