@@ -218,3 +218,30 @@ The X loop needs a load at X that tracks g_m of the pass device without
 returning its current through the supply, which a 1/N diode does not give
 below N of about 20. The rows undershoot, overshoot, phase_margin,
 loop_sourcing and loop_sinking remain pending with these figures.
+
+Output stage at the crossing corners
+------------------------------------
+
+The first crossing run (``make crossings``, schematic) missed the rows of
+the output stage that are pending at the sign-off corners, and four of
+them by more than at any sign-off corner. Every other row held at every
+crossing. The outer loop keeps 75 to 90 degrees, so the loop misses are the
+X loop while sourcing and the MN loop while sinking. The sign-off figures
+are from the schematic run of ``signoff/jeslar.toml`` of 2026-12-22 21:19
+UTC.
+
+=================  ==================  ============  ==============================
+Row                Worst at crossings  Corner        Worst at sign-off corners
+=================  ==================  ============  ==============================
+``phase_margin``   17.7 deg at 15 mA   slow_bcs      10.1 deg, slow_cold
+``loop_sourcing``  36.7 deg at 3.5 mA  slow_bcs      36.8 deg, slow_cold
+``loop_sinking``   22.5 deg at -5 mA   fast_wcs      24.9 deg, fast_hot
+``undershoot``     117.8 mV            slow_hot      102.2 mV, slow_cold
+``overshoot``      166.1 mV            slow_hot      104.1 mV, slow_cold
+=================  ==================  ============  ==============================
+
+The causes are those of the entries above: the X loop's gain follows g_m
+of the pass device, and the sink path starts late after a release. Why the
+step is worse at slow_hot than at slow_cold has not been analysed. No fix
+is made to the present output stage, since it is being replaced, and the
+same command runs these rows on the new one.
