@@ -48,17 +48,17 @@ xct VOUT st cap_cmim w=81.6e-6 l=81.6e-6
 * the load grows; mr2, a copy of mpf, returns mpf's current to a sink
 * whose gate is filtered at 1.6 MHz, so only the conductance stays at x;
 * a slower filter let mpf hold x up for 0.5 us after a step at slow_cold
-xmpf XD XD VIN VIN sg13_hv_pmos w=15u l=0.45u ng=1
-xmr2 dn2 XG VIN VIN sg13_hv_pmos w=15u l=0.45u ng=1
-xdn2 dn2 dn2 GND GND sg13_hv_nmos w=10u l=1u ng=2
+xmpf XD XD VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xmr2 dn2 XG VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xdn2 dn2 dn2 GND GND sg13_hv_nmos w=13.3u l=1u ng=2
 xrf dn2 dnf GND rppd w=1e-6 l=384e-6 b=0
 xcf dnf GND cap_cmim w=25.8e-6 l=25.8e-6
-xsk XD dnf GND GND sg13_hv_nmos w=10u l=1u ng=2
+xsk XD dnf GND GND sg13_hv_nmos w=14.7u l=1u ng=2
 * x damping: 4 kohm into 5 pF; mdamp turns on as x falls with load, so
 * the damping conductance grows with gm of mp
 xrd XD xr GND rppd w=1e-6 l=15.4e-6 b=0
 xcd xr VIN cap_cmim w=57.7e-6 l=57.7e-6
-xmdamp XD VIN xr GND sg13_hv_nmos w=40u l=0.45u ng=4
+xmdamp XD VIN xr GND sg13_hv_nmos w=10u l=0.45u ng=1
 cwx XD GND 30f
 
 * pass device and replica
@@ -97,7 +97,7 @@ xmn VOUT NG GND GND sg13_hv_nmos w=1440u l=0.45u ng=120
 xmdc z md GND GND sg13_hv_nmos w=5u l=0.5u ng=2
 xzr z IB VIN VIN sg13_hv_pmos w=20u l=2u ng=4
 xmzd z z GND GND sg13_hv_nmos w=2u l=0.45u ng=1
-xmzx XD z GND GND sg13_hv_nmos w=40u l=0.45u ng=4
+xmzx XD z GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * transient enhancement
 * window detector, vout against ref, 20 uA a side
@@ -119,6 +119,11 @@ xqi qi nb GND GND sg13_hv_nmos w=2.25u l=2u ng=1
 xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
 xq2 qi qi q1 q1 sg13_hv_pmos w=2u l=0.45u ng=1
 xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
+* slope path: a fall of vout pulls its charge out of ad through a
+* common-gate device, so the gate moves by about 20/4 of the step at once
+xsa AD vt sa GND sg13_hv_nmos w=20u l=0.45u ng=2
+xsas sa nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
 * auxiliary source and its 1:20 replica
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
 xmar rd AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
@@ -131,6 +136,15 @@ xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
 xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
 xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
+* slope path: a rise of vout pushes its charge into bd through a
+* common-gate pmos whose gate follows vout only slowly
+*xsb BD vg sb sb sg13_hv_pmos w=20u l=0.45u ng=2
+xsbs sb IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
+xcsb VOUT sb cap_cmim w=115.5e-6 l=115.5e-6
+xsg vg vg VOUT VOUT sg13_hv_pmos w=20u l=0.45u ng=2
+xsgs vg nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+* 5 pF, so vg follows vout with about 30 ns
+xcsg vg GND cap_cmim w=57.7e-6 l=57.7e-6
 * auxiliary sink
 xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
 .ends
