@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
-.PHONY: all gmid test signoff steady readme clean
+.PHONY: all gmid test layout layout-png signoff steady readme clean
 
 all: gmid test signoff
 
@@ -20,7 +20,23 @@ build/gmid/summary.md: tools/gmid.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+LAYOUT_GDS := build/layout/jeslar_cmp_core.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): tools/layout_cmp_core.py tools/pcell.py
+	$(PYTHON) tools/layout_cmp_core.py
+
+# KLayout draws the picture: $$PYTHON_EXE with the klayout module, or klayout itself
+layout-png: $(LAYOUT_GDS) tools/plot_layout.py
+	mkdir -p doc
+	if [ -n "$(PYTHON_EXE)" ] && $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null; then \
+		$(PYTHON_EXE) tools/plot_layout.py $(LAYOUT_GDS) doc/cmp_core_layout.png; \
+	else \
+		klayout -zz -r tools/plot_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/cmp_core_layout.png; \
+	fi
+
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "make signoff: no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "$(SIGNOFF) run $$config"; \

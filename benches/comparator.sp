@@ -37,6 +37,9 @@ isense GND sense pwl(0 0 0.2u 0 5.2u {0.25/rm} 10.2u 0 10.4u 0
 + 11.2u {0.13/rm} 11.4u {0.13/rm} 12.2667u 0 12.4u 0)
 
 xcore vin_cmp GND sense vrefc range icmp outp outn jeslar_cmp_core
+* wire from the core's outputs to the second pair
+cwoutp outp GND 30f
+cwoutn outn GND 30f
 xout vin_cmp GND outp outn idrv cmp jeslar_cmp_out
 * first gates of the driver
 cload cmp GND 30f

@@ -41,11 +41,4 @@ xxt latch nbias GND GND sg13_hv_nmos w=46.4u l=8u ng=8
 * minimum length, it only passes the 8.2 uA
 xsw inject RANGE latch GND sg13_hv_nmos w=2u l=0.45u ng=1
 
-* wire loads
-cw1 fold1 GND 15f
-cw2 fold2 GND 15f
-* the outputs run to the second pair, about 30 fF each with the latch gates
-cw3 OUTP GND 30f
-cw4 OUTN GND 30f
-cw5 tail GND 10f
 .ends
