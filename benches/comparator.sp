@@ -44,6 +44,15 @@ xout vin_cmp GND outp outn idrv cmp jeslar_cmp_out
 * first gates of the driver
 cload cmp GND 30f
 
+* the sense input starts under vrefc, so the latch starts with outn high; these
+* guesses let the operating point converge without gmin or source stepping
+.nodeset v(outn)={vdd-0.05} v(outp)=0.85 v(cmp)=0
+.nodeset v(xcore.fold1)=0.45 v(xcore.fold2)=0.26 v(xcore.tail)=1.0 v(xcore.latch)=0.7
+.nodeset v(xcore.nbias)=0.84 v(xcore.vcas)={vdd-0.39} v(xcore.inject)={vdd}
+.nodeset v(xbias.ng)=0.83 v(xbias.pg)={vdd-1.04} v(xbias.st)=0 v(xbias.rs)=0.09
+.nodeset v(iamp)={vdd-1.04} v(icmp)={vdd-1.04} v(izcd)={vdd-1.04} v(idrv)=0.09
+.nodeset v(xout.gain)=0.1 v(xout.drive)={vdd} v(xout.mirror)={vdd-0.9}
+
 .option method=gear reltol=1e-4
 .save v(sense) v(vrefc) v(cmp) v(vin) i(vcmp)
 .control

@@ -36,7 +36,7 @@ VIA = 0.19
 PAD = 0.29         # via with 0.05 of metal around it
 TAP = 0.5          # tap diffusion width
 TRUNK = 0.3        # metal3 trunk width
-TRUNK_PITCH = 1.0
+TRUNK_PITCH = 1.5
 GAP = 0.6          # between PCells in a row
 ROW_GATE = 1.1     # row bottom to its first gate bus
 ROW_TOP = 0.9      # tallest finger to its first top bus
@@ -323,34 +323,20 @@ def main():
         rect(M1, hx - STUB / 2, hy, hx + STUB / 2, bus_y)
         via1(hx, bus_y)
 
-    # nmos region: sinks abba in two rows, latch tail, cascodes and latch pair
-    half = 52.0
+    # nmos region, from the latch pair next to its loads up to the sinks
+    half = 29.0
     n_taps = [res_top + len(res_nets) * BUS_PITCH + 2.5]
 
     def next_row(tap_y, gate_nets):
         return tap_y + 0.75 + (len(gate_nets) - 1) * BUS_PITCH + ROW_GATE
 
-    s1 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold1", "GND"])
-    s2 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold2", "GND"])
+    def add_rows(taps, rows):
+        for row, gates, nets, tap_net in rows:
+            *_, tap = mos_row(row, next_row(taps[-1], gates), gates, nets, tap_net)
+            taps.append(tap)
+
     n_dummy = lambda w, l: Mos("nmosHV", w, l, 1, "GND", ["GND", "GND"], dummy=True)
-
-    row = [n_dummy(6, 8), s2(), s1(), s1(), s2(), n_dummy(6, 8)]
-    *_, tap = mos_row(row, next_row(n_taps[-1], ["nbias"]), ["nbias"], ["fold1", "fold2"], "GND")
-    n_taps.append(tap)
-    row = [n_dummy(6, 8), s1(), s2(), s2(), s1(), n_dummy(6, 8)]
-    *_, tap = mos_row(row, next_row(n_taps[-1], ["nbias"]), ["nbias"], ["fold1", "fold2"], "GND")
-    n_taps.append(tap)
-
-    row = [
-        nmos(2, 0.45, 1, "RANGE", ["latch", "inject"]),
-        nmos(46.4, 8, 8, "nbias", alternate(8, "GND", "latch")),
-        nmos(12, 8, 2, "nbias", ["GND", "nbias", "GND"]),
-    ]
-    gates = ["nbias", "RANGE"]
-    *_, tap = mos_row(row, next_row(n_taps[-1], gates), gates, ["latch", "nbias", "inject"], "GND")
-    n_taps.append(tap)
-
-    row = [
+    latch_pair = [
         n_dummy(10, 0.7),
         nmos(6, 2, 1, "vcas", ["fold1", "OUTN"]),
         nmos(10, 0.7, 1, "OUTP", ["latch", "OUTN"]),
@@ -360,10 +346,28 @@ def main():
         nmos(6, 2, 1, "vcas", ["OUTP", "fold2"]),
         n_dummy(10, 0.7),
     ]
-    gates = ["vcas", "OUTP", "OUTN"]
-    *_, tap = mos_row(row, next_row(n_taps[-1], gates), gates,
-                      ["latch", "OUTN", "OUTP", "fold1", "fold2"], "GND")
-    n_taps.append(tap)
+    # xxt in two halves of four fingers, which the match merges
+    latch_tail = [
+        nmos(2, 0.45, 1, "RANGE", ["latch", "inject"]),
+        nmos(23.2, 8, 4, "nbias", alternate(4, "GND", "latch")),
+    ]
+    sink_bias = [
+        nmos(12, 8, 2, "nbias", ["GND", "nbias", "GND"]),
+        nmos(23.2, 8, 4, "nbias", alternate(4, "GND", "latch")),
+    ]
+    s1 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold1", "GND"])
+    s2 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold2", "GND"])
+    sinks = ["nbias"], ["fold1", "fold2"], "GND"
+    add_rows(n_taps, [
+        (latch_pair, ["vcas", "OUTP", "OUTN"], ["latch", "OUTN", "OUTP", "fold1", "fold2"], "GND"),
+        (latch_tail, ["nbias", "RANGE"], ["latch", "inject"], "GND"),
+        (sink_bias, ["nbias"], ["latch", "nbias"], "GND"),
+        # sinks as a 2 x 4 common centroid, a dummy at each end of a row
+        ([n_dummy(6, 8), s1(), s2(), n_dummy(6, 8)], *sinks),
+        ([n_dummy(6, 8), s2(), s1(), n_dummy(6, 8)], *sinks),
+        ([n_dummy(6, 8), s1(), s2(), n_dummy(6, 8)], *sinks),
+        ([n_dummy(6, 8), s2(), s1(), n_dummy(6, 8)], *sinks),
+    ])
     ring("p", n_taps, -half, half)
     rect(TGO, -half - 0.6, n_taps[0] - 0.9, half + 0.6, n_taps[-1] + 0.9)
 
@@ -372,29 +376,30 @@ def main():
     a = lambda: pmos(40, 1, 2, "INP", ["tail", "fold1", "tail"])
     b = lambda: pmos(40, 1, 2, "INN", ["tail", "fold2", "tail"])
     p_dummy = lambda: Mos("pmosHV", 20, 1, 1, "VIN", ["VIN", "VIN"], dummy=True)
-    row = [p_dummy(), a(), b(), b(), a(), a(), b(), b(), a(), p_dummy()]
-    gates = ["INP", "INN"]
-    *_, tap = mos_row(row, next_row(p_taps[-1], gates), gates, ["tail", "fold1", "fold2"], "VIN")
-    p_taps.append(tap)
-
-    row = [
-        pmos(16.4, 4, 8, "IB", alternate(8, "VIN", "inject")),
-        pmos(32, 4, 8, "IB", alternate(8, "VIN", "tail")),
-        pmos(20, 4, 4, "IB", alternate(4, "VIN", "IB")),
-        pmos(8, 4, 2, "IB", alternate(2, "VIN", "vcas")),
-    ]
-    *_, tap = mos_row(row, next_row(p_taps[-1], ["IB"]), ["IB"], ["tail", "vcas", "inject", "IB"], "VIN")
-    p_taps.append(tap)
+    add_rows(p_taps, [
+        ([p_dummy(), a(), b(), b(), a(), a(), b(), b(), a(), p_dummy()],
+         ["INP", "INN"], ["tail", "fold1", "fold2"], "VIN"),
+        ([pmos(32, 4, 8, "IB", alternate(8, "VIN", "tail")), pmos(20, 4, 4, "IB", alternate(4, "VIN", "IB"))],
+         ["IB"], ["tail", "IB"], "VIN"),
+        ([pmos(16.4, 4, 8, "IB", alternate(8, "VIN", "inject")), pmos(8, 4, 2, "IB", alternate(2, "VIN", "vcas"))],
+         ["IB"], ["vcas", "inject"], "VIN"),
+    ])
     ring("n", p_taps, -half, half)
     rect(NWELL, -half - 1.0, p_taps[0] - TAP / 2 - 1.0, half + 1.0, p_taps[-1] + TAP / 2 + 1.0)
     rect(TGO, -half - 1.3, p_taps[0] - 1.6, half + 1.3, p_taps[-1] + 1.6)
 
-    # trunks outside the rings, mirrored pairs at equal distance
-    left = {"fold1": 1, "OUTN": 2, "tail": 3, "nbias": 4, "inject": 5, "IB": 6}
-    right = {"fold2": 1, "OUTP": 2, "vcas": 3, "latch": 4}
+    # latch outputs: short trunks inside the ring, from the loads to the pair
+    for net, side in (("OUTN", -1), ("OUTP", 1)):
+        x = side * 11.0
+        stretch(net, x)
+        trunk(net, x)
+
+    # the rest outside the rings, fold1 and fold2 mirrored
+    left = {"fold1": 1, "tail": 2, "nbias": 3, "inject": 4, "IB": 5}
+    right = {"fold2": 1, "vcas": 2, "latch": 3}
     for side, nets in ((-1, left), (1, right)):
         for net, i in nets.items():
-            x = side * (half + 1.5 + i * TRUNK_PITCH)
+            x = side * (half + 0.5 + i * TRUNK_PITCH)
             stretch(net, x)
             trunk(net, x)
 

@@ -19,8 +19,7 @@ view.load_layer_props(os.path.join(kit, "sg13g2.lyp"))
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
-view.zoom_fit()
-box = view.box()
-width = 640
-height = int(width * box.height() / box.width())
-view.save_image(png, width, height)
+box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
+height = 900
+width = int(height * box.width() / box.height())
+view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
