@@ -143,3 +143,60 @@ too slow. The pair now runs at 48 uA each with a second stage an eighth of
 its size, its bias is kicked up at turn-on, and the first stage's output is
 held through about 20 ns of blanking, which also stopped a false trip at
 fast_hot. The trip is skewed early by the wider input device.
+
+Implant gaps between PMOS PCells
+--------------------------------
+
+The first drawn core had 12 pSD.b errors (pSD space 0.31 um). Each pmosHV
+PCell carries its own pSD, 0.18 um beyond its diffusion, and the PCells
+of a row stand 0.6 um apart, which leaves 0.24 um between implants. The
+layout script now draws one pSD rectangle over each PMOS row. Source:
+DRC of the drawn core, ``signoff run signoff/jeslar_cmp_core.toml --only
+drc,lvs``.
+
+Contacts at the tap ring corners
+--------------------------------
+
+The same run found 32 CntB.a, 16 CntB.a1, 72 CntB.b2, 16 CntB.h1, 24 Cnt.b
+and 16 M1.c1 errors, all where a horizontal tap strip crosses a ring
+column. Both drew their own contacts there, and the overlapping squares
+read as contact bars. The columns now leave out contacts within 0.6 um of
+a crossing strip.
+
+Small metal2 pad under the supply trunk
+---------------------------------------
+
+The via stack that joins the n-well ring to the VIN trunk in metal3 had a
+0.29 um square of metal2 (0.084 um2), under the 0.144 um2 of M2.d. The pad
+is now 0.29 by 0.6 um. After these three fixes the core has no DRC error
+and matched its schematic in LVS at the first attempt.
+
+Extracted comparator slower than its schematic
+----------------------------------------------
+
+The first floorplan placed the NMOS rows 89 um wide and ran every trunk
+at the ring sides, so OUTP and OUTN each crossed the whole NMOS region
+in metal3, OUTP beside the vcas trunk. The extraction gave 9.3 fF from
+OUTP to vcas, 14 fF from OUTN to ground and 6.6 fF between the outputs,
+and the comparator bench (``signoff sim signoff/jeslar_cmp_core.toml
+comparator --corner tt --samples 0``, extracted) gave 18.95 ns rising and
+19.28 ns falling delay, against 15.69 and 15.86 ns from the schematic on
+the same bench with 30 fF of wire on each output. The latch pair now sits
+next to its rppd loads with short trunks inside the ring, the sinks and
+the latch tail are split into rows of half the width, and the extracted
+delays are 16.84 and 16.71 ns at tt. Both are still over the 12 ns of
+the loop-delay budget, as the schematic was.
+
+Operating point of the comparator bench
+---------------------------------------
+
+The comparator bench reached its operating point only after gmin and
+source stepping (tt, extracted core: dynamic and true gmin stepping
+failed, source stepping completed), and through the transient fallback
+on the schematic in the run reviewed as item L4, which leaves the latch
+in an undefined state. The bench now sets nodes for the state that its
+input implies at the start: sense under vrefc, so outn high and outp
+near 0.85 V, with the fold, tail, bias and second-pair nodes near their
+tt values and the nodes near VIN written against ``vdd``. The operating
+point now converges without stepping at tt, slow_cold and fast_hot on
+the extracted core.

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import json
 import os
 import shutil
@@ -83,20 +84,23 @@ def label(net, layer, x, y):
 pcell_cache = {}
 
 
+@functools.cache
+def klayout_command():
+    script = str(ROOT / "tools" / "pcell.py")
+    for python in (os.environ.get("PYTHON_EXE"), sys.executable):
+        if python and subprocess.run([python, "-c", "import klayout.db"], capture_output=True).returncode == 0:
+            return lambda spec: [python, script, spec]
+    if shutil.which("klayout"):
+        return lambda spec: ["klayout", "-zz", "-r", script, "-rd", f"spec={spec}"]
+    sys.exit("layout: no python with the klayout module and no klayout binary")
+
+
 def run_pcell(kind, params, path):
     spec = json.dumps({"cell": kind, "params": params, "out": str(path)})
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["KLAYOUT_PATH"] = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    script = str(ROOT / "tools" / "pcell.py")
-    python = env.get("PYTHON_EXE")
-    if python and subprocess.run([python, "-c", "import klayout.db"], capture_output=True).returncode == 0:
-        command = [python, script, spec]
-    elif shutil.which("klayout"):
-        command = ["klayout", "-zz", "-r", script, "-rd", f"spec={spec}"]
-    else:
-        sys.exit("layout: neither $PYTHON_EXE with the klayout module nor klayout is available")
-    subprocess.run(command, check=True, env=env)
+    subprocess.run(klayout_command()(spec), check=True, env=env)
 
 
 def pcell(kind, **params):
@@ -105,7 +109,7 @@ def pcell(kind, **params):
     if name in pcell_cache:
         return pcell_cache[name]
     path = PCELLS / f"{name}.gds"
-    # one KLayout run for each PCell, since the kit's PCells misbehave when several share a run
+    # one KLayout run for each PCell, since the kit's PCells are to be run one at a time
     run_pcell(kind, params, path)
     cell = gdstk.read_gds(str(path)).top_level()[0]
     cell.name = name

@@ -1,9 +1,5 @@
-"""Write one IHP PCell to a GDS file.
-
-Runs inside KLayout, either as `$PYTHON_EXE tools/pcell.py SPEC` with the
-klayout module or as `klayout -zz -r tools/pcell.py -rd spec=SPEC`. SPEC is
-JSON: {"cell": "pmosHV", "params": {"w": "40u", ...}, "out": "path.gds"}.
-"""
+# runs in KLayout: `$PYTHON_EXE tools/pcell.py SPEC` or `klayout -zz -r tools/pcell.py -rd spec=SPEC`,
+# where SPEC is {"cell": "pmosHV", "params": {"w": "40u", ...}, "out": "path.gds"}
 import json
 import os
 import sys

@@ -1,8 +1,5 @@
-"""Draw a GDS into a PNG with the kit's layer colours.
-
-Runs inside KLayout: `$PYTHON_EXE tools/plot_layout.py GDS PNG` or
-`klayout -zz -r tools/plot_layout.py -rd gds=GDS -rd png=PNG`.
-"""
+# runs in KLayout: `$PYTHON_EXE tools/plot_layout.py GDS PNG` or
+# `klayout -zz -r tools/plot_layout.py -rd gds=GDS -rd png=PNG`
 import os
 import sys
 
