@@ -25,10 +25,10 @@ that band to 3 mA (0) or 1 mA (VIN). Every device is sg13_hv.
 ## Results
 
 The table is written by `make readme` from the last `signoff run
-signoff/jeslar.toml`. Every figure comes from the schematic (transistors
-with estimated wire loads); nothing is drawn or extracted yet, and the
-behavioural model is not built. A row that is not met is listed with its
-reason in `signoff/pending`.
+signoff/jeslar.toml`. That run was made before the comparator core was
+drawn, so every figure in it comes from the schematic (transistors with
+estimated wire loads); the behavioural model is not built. A row that is
+not met is listed with its reason in `signoff/pending`.
 
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
@@ -73,7 +73,8 @@ each configuration in `signoff/`:
 
     make test signoff
 
-`.ci/run` installs what these need and runs `make gmid test signoff`.
+`.ci/run` installs what these need and runs `make gmid layout test signoff`;
+the signoff target builds the core's GDS first.
 
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
@@ -88,6 +89,52 @@ where a row asks for it, and judges each figure. Only a run whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
+## Comparator core layout
+
+jeslar_cmp_core is the one drawn block. `tools/layout_cmp_core.py` places
+the kit's PCells (pmosHV, nmosHV, rppd), each made by its own KLayout run,
+and wires them with gdstk at explicit coordinates:
+
+| part | drawn as |
+|---|---|
+| input pair xm1, xm2 | one row of 2-finger units, ABBA ABBA, a dummy at each end |
+| fold sinks xs1, xs2 | four rows of two 2-finger units, interdigitated as a 4 x 2 common centroid, with end dummies |
+| latch pair xx1, xx2 | single fingers ABBA about the centre line, cascodes xmc1 and xmc2 mirrored beside them |
+| loads xr1, xr2 | two rppd stripes each, ABBA about the same centre line, next to the latch pair |
+| xrc | eight rppd stripes in series |
+| latch tail, bias mirrors | rows of their own, xxt as two 4-finger halves |
+| guard rings | substrate ties around and between the NMOS rows, n-well ties around and between the PMOS rows |
+
+Every port (VIN GND INP INN RANGE IB OUTP OUTN) is labelled on metal in
+the top cell. The LVS match merges the parallel units into the
+schematic's devices and drops the shorted dummies.
+
+    make layout        # build/layout/jeslar_cmp_core.gds
+    make layout-png    # doc/cmp_core_layout.png
+
+![Comparator core layout, PMOS region at the top, resistors at the bottom](doc/cmp_core_layout.png)
+
+`signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
+core alone, with the bias, resistor network and output stage as
+schematics around it. Its figures are from the extracted layout:
+
+| check | result |
+|---|---|
+| DRC (kit's KLayout deck) | no violation |
+| LVS | 18 devices and 8 ports match |
+| extracted wiring | 636.6 fF |
+| area | 14214 um2 |
+| offset sigma, 30 samples, tt / slow_cold / fast_hot | 1.102 / 1.090 / 1.091 mV (limit 2) |
+| planted fault latch_gate_on_own_drain | caught by LVS |
+
+The extracted core is slower than its schematic. Without mismatch at tt
+(`signoff sim signoff/jeslar_cmp_core.toml comparator --corner tt
+--samples 0`) it gives 16.8 ns rising and 16.7 ns falling delay, where
+the schematic gives 15.7 and 15.9 ns on the same bench; over the 90
+samples of the run above the delays span 16.1 to 17.9 ns.
+`signoff/jeslar.toml` names the core's layout, so every whole-circuit
+bench simulates the extracted core.
+
 ## Layout of the project
 
 | path | contents |
@@ -97,6 +144,8 @@ failed is on the pending list.
 | `jeslar_measure/` | waveform measurements the decks' post scripts call |
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
+| `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
+| `tests/faults/` | patches that plant deliberate faults for signoff's fault check |
 | `doc/` | design review, design notes, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 
