@@ -179,16 +179,17 @@ def add_bus(net, y, x0, x1):
 def mos_row(items, y, gate_nets, top_nets, tap_net):
     """A row of transistors with its gate buses below and source/drain buses above.
 
-    Returns the y of the tap strip above the row."""
+    A bus spans only its own connections, so that buses of a differential pair
+    run side by side no further than they must; None in top_nets leaves a track
+    empty. Returns the y of the tap strip above the row."""
     for item in items:
         item.row_y = y
     left, right = place(items, y)
     top_y = y + max(item.height for item in items)
     gate_bus = {net: y - ROW_GATE - i * BUS_PITCH for i, net in enumerate(gate_nets)}
-    top_bus = {net: top_y + ROW_TOP + i * BUS_PITCH for i, net in enumerate(top_nets)}
+    top_bus = {net: top_y + ROW_TOP + i * BUS_PITCH for i, net in enumerate(top_nets) if net}
     tap_y = top_y + ROW_TOP + len(top_nets) * BUS_PITCH + 0.2
-    for net, bus_y in list(gate_bus.items()) + list(top_bus.items()):
-        add_bus(net, bus_y, left, right)
+    reach = {}
     # one implant over the row, since the gaps between PCells are narrower than pSD.b
     if items[0].kind == "pmosHV":
         rect(PSD, left - 0.18, y - 0.4, right + 0.18, top_y + 0.4)
@@ -211,6 +212,7 @@ def mos_row(items, y, gate_nets, top_nets, tap_net):
             bus_y = gate_bus[item.gate]
             rect(M1, gx - STUB / 2, bus_y, gx + STUB / 2, y0 - 0.3)
             via1(gx, bus_y)
+            reach.setdefault((item.gate, bus_y), []).append(gx)
 
         # source and drain columns up to their buses or the tap strip
         for k, net in enumerate(item.strips):
@@ -221,6 +223,9 @@ def mos_row(items, y, gate_nets, top_nets, tap_net):
                 bus_y = top_bus[net]
                 rect(M1, sx - STUB / 2, y0 + item.height - 0.1, sx + STUB / 2, bus_y)
                 via1(sx, bus_y)
+                reach.setdefault((net, bus_y), []).append(sx)
+    for (net, bus_y), xs in reach.items():
+        add_bus(net, bus_y, min(xs) - 1.0, max(xs) + 1.0)
     return left, right, tap_y
 
 
@@ -361,9 +366,10 @@ def main():
     ]
     s1 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold1", "GND"])
     s2 = lambda: nmos(12, 8, 2, "nbias", ["GND", "fold2", "GND"])
-    sinks = ["nbias"], ["fold1", "fold2"], "GND"
+    sinks = ["nbias"], ["fold1", None, "fold2"], "GND"
     add_rows(n_taps, [
-        (latch_pair, ["vcas", "OUTP", "OUTN"], ["latch", "OUTN", "OUTP", "fold1", "fold2"], "GND"),
+        # the latch and vcas buses keep the two outputs apart
+        (latch_pair, ["OUTP", "vcas", "OUTN"], ["fold1", "OUTN", "latch", "OUTP", "fold2"], "GND"),
         (latch_tail, ["nbias", "RANGE"], ["latch", "inject"], "GND"),
         (sink_bias, ["nbias"], ["latch", "nbias"], "GND"),
         # sinks as a 2 x 4 common centroid, a dummy at each end of a row
@@ -382,7 +388,7 @@ def main():
     p_dummy = lambda: Mos("pmosHV", 20, 1, 1, "VIN", ["VIN", "VIN"], dummy=True)
     add_rows(p_taps, [
         ([p_dummy(), a(), b(), b(), a(), a(), b(), b(), a(), p_dummy()],
-         ["INP", "INN"], ["tail", "fold1", "fold2"], "VIN"),
+         ["INP", "INN"], ["fold1", "tail", "fold2"], "VIN"),
         ([pmos(32, 4, 8, "IB", alternate(8, "VIN", "tail")), pmos(20, 4, 4, "IB", alternate(4, "VIN", "IB"))],
          ["IB"], ["tail", "IB"], "VIN"),
         ([pmos(16.4, 4, 8, "IB", alternate(8, "VIN", "inject")), pmos(8, 4, 2, "IB", alternate(2, "VIN", "vcas"))],
@@ -422,7 +428,7 @@ def main():
     label("GND", M1, 0.0, n_taps[0])
     for net in ("INP", "INN", "RANGE", "IB"):
         y_bus, x0, x1 = buses[net][0]
-        label(net, M2, x0 + 0.5, y_bus)
+        label(net, M2, (x0 + x1) / 2, y_bus)
     for net in ("OUTP", "OUTN"):
         y_bus, x0, x1 = buses[net][0]
         label(net, M2, (x0 + x1) / 2 + 3.0, y_bus)
