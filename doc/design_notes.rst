@@ -182,10 +182,21 @@ and the comparator bench (``signoff sim signoff/jeslar_cmp_core.toml
 comparator --corner tt --samples 0``, extracted) gave 18.95 ns rising and
 19.28 ns falling delay, against 15.69 and 15.86 ns from the schematic on
 the same bench with 30 fF of wire on each output. The latch pair now sits
-next to its rppd loads with short trunks inside the ring, the sinks and
-the latch tail are split into rows of half the width, and the extracted
-delays are 16.84 and 16.71 ns at tt. Both are still over the 12 ns of
-the loop-delay budget, as the schematic was.
+next to its rppd loads with short trunks inside the ring, and the sinks
+and the latch tail are split into rows of half the width, which gave
+16.84 and 16.71 ns at tt.
+
+The next extraction showed 23 fF between fold1 and fold2, whose metal2
+buses ran side by side across every sink row, the input pair and the
+cascodes, so each fold node carried 66 fF against the 15 fF estimated
+for the schematic. Each bus now spans only its own connections, the tail
+bus runs between the two fold buses over the input pair, an empty track
+separates them over the sinks, and the latch and vcas buses separate
+OUTP from OUTN. The coupling fell to 1.5 fF between the fold nodes and
+3.4 fF between the outputs, and the extracted delays are 16.06 ns rising
+and 15.81 ns falling at tt (15.83 and 15.83 ns at slow_cold), within
+0.4 ns of the schematic. Both are still over the 12 ns of the loop-delay
+budget, as the schematic was.
 
 Operating point of the comparator bench
 ---------------------------------------

@@ -122,16 +122,19 @@ schematics around it. Its figures are from the extracted layout:
 |---|---|
 | DRC (kit's KLayout deck) | no violation |
 | LVS | 18 devices and 8 ports match |
-| extracted wiring | 636.6 fF |
-| area | 14214 um2 |
-| offset sigma, 30 samples, tt / slow_cold / fast_hot | 1.102 / 1.090 / 1.091 mV (limit 2) |
+| extracted wiring | 580.4 fF |
+| area | 14443 um2 |
+| offset sigma, 30 samples, tt / slow_cold / fast_hot | 0.914 / 0.868 / 0.951 mV (limit 2) |
 | planted fault latch_gate_on_own_drain | caught by LVS |
 
-The extracted core is slower than its schematic. Without mismatch at tt
-(`signoff sim signoff/jeslar_cmp_core.toml comparator --corner tt
---samples 0`) it gives 16.8 ns rising and 16.7 ns falling delay, where
-the schematic gives 15.7 and 15.9 ns on the same bench; over the 90
-samples of the run above the delays span 16.1 to 17.9 ns.
+A sigma from 30 samples is known to about 13 %, and the fixed seeds fall
+on other devices whenever the extraction numbers them anew, so the
+figure moves by that much between layouts of equal matching. Without
+mismatch at tt (`signoff sim signoff/jeslar_cmp_core.toml comparator
+--corner tt --samples 0`) the extracted core gives 16.06 ns rising and
+15.81 ns falling delay, where the schematic gives 15.69 and 15.86 ns on
+the same bench; over the 90 samples of the run above the delays span
+14.9 to 16.7 ns.
 `signoff/jeslar.toml` names the core's layout, so every whole-circuit
 bench simulates the extracted core.
 
