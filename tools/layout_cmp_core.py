@@ -294,20 +294,26 @@ def main():
     def alternate(ng, source, drain):
         return [source if k % 2 == 0 else drain for k in range(ng + 1)]
 
-    # resistors: xr1 and xr2 as abba about the axis, xrc folded to the right
+    # resistors: xr1 and xr2 as abba about the axis between two dummies, xrc folded to the right
     y = 0.0
     r_len, rc_len = 57.75, 57.6
-    loads = [Res(r_len, "VIN"), Res(r_len, "VIN"), Res(r_len, "OUTP"), Res(r_len, "OUTN")]
+    loads = [Res(r_len, "VIN") for _ in range(3)] + [Res(r_len, "OUTP"), Res(r_len, "OUTN"), Res(r_len, "VIN")]
     place(loads, y, pitch=2.0)
+    dummies, loads = [loads[0], loads[-1]], loads[1:-1]
     fold = [Res(rc_len, None) for _ in range(8)]
     for i, stripe in enumerate(fold):
-        stripe.x, stripe.y = snap(6.0 + 2.0 * i), y
+        stripe.x, stripe.y = snap(6.5 + 2.0 * i), y
         top.add(gdstk.Reference(stripe.cell(), (stripe.x, stripe.y)))
     fold[0].top_net, fold[-1].top_net = "vcas", "nbias"
 
     def head(stripe, upper):
         hy = stripe.y + (stripe.height + 0.28 if upper else -0.28)
         return stripe.x + 0.5, hy
+
+    # dummies shorted over their own body, so the match drops them
+    for stripe in dummies:
+        (ax, ay), (bx, by) = head(stripe, False), head(stripe, True)
+        rect(M1, ax - 0.2, ay, bx + 0.2, by)
 
     # bottom links: xr2 in metal1 next door, xr1 in metal2 across it
     (ax, ay), (bx, by) = head(loads[1], False), head(loads[2], False)
@@ -325,8 +331,8 @@ def main():
     res_top = y + r_len + 1.2
     res_bus = {net: res_top + i * BUS_PITCH for i, net in enumerate(res_nets)}
     for net, bus_y in res_bus.items():
-        add_bus(net, bus_y, -4.0, fold[-1].x + 1.0)
-    for stripe in loads + [fold[0], fold[-1]]:
+        add_bus(net, bus_y, -6.0, fold[-1].x + 1.0)
+    for stripe in dummies + loads + [fold[0], fold[-1]]:
         hx, hy = head(stripe, True)
         bus_y = res_bus[stripe.top_net]
         rect(M1, hx - STUB / 2, hy, hx + STUB / 2, bus_y)
