@@ -100,7 +100,7 @@ and wires them with gdstk at explicit coordinates:
 | input pair xm1, xm2 | one row of 2-finger units, ABBA ABBA, a dummy at each end |
 | fold sinks xs1, xs2 | four rows of two 2-finger units, interdigitated as a 4 x 2 common centroid, with end dummies |
 | latch pair xx1, xx2 | single fingers ABBA about the centre line, cascodes xmc1 and xmc2 mirrored beside them |
-| loads xr1, xr2 | two rppd stripes each, ABBA about the same centre line, next to the latch pair |
+| loads xr1, xr2 | two rppd stripes each, ABBA about the same centre line between two shorted dummies, next to the latch pair |
 | xrc | eight rppd stripes in series |
 | latch tail, bias mirrors | rows of their own, xxt as two 4-finger halves |
 | guard rings | substrate ties around and between the NMOS rows, n-well ties around and between the PMOS rows |
@@ -122,19 +122,20 @@ schematics around it. Its figures are from the extracted layout:
 |---|---|
 | DRC (kit's KLayout deck) | no violation |
 | LVS | 18 devices and 8 ports match |
-| extracted wiring | 580.4 fF |
+| extracted wiring | 614.6 fF |
 | area | 14443 um2 |
-| offset sigma, 30 samples, tt / slow_cold / fast_hot | 0.914 / 0.868 / 0.951 mV (limit 2) |
+| offset sigma, 30 samples, tt / slow_cold / fast_hot | 1.250 / 1.191 / 1.281 mV (limit 2) |
 | planted fault latch_gate_on_own_drain | caught by LVS |
 
-A sigma from 30 samples is known to about 13 %, and the fixed seeds fall
-on other devices whenever the extraction numbers them anew, so the
-figure moves by that much between layouts of equal matching. Without
+A sigma from 30 samples is known to about 13 %, and the extraction
+numbers the devices anew with each layout, so the fixed seeds give them
+other draws and the figure can move by that much between two layouts of
+the same devices. Without
 mismatch at tt (`signoff sim signoff/jeslar_cmp_core.toml comparator
---corner tt --samples 0`) the extracted core gives 16.06 ns rising and
-15.81 ns falling delay, where the schematic gives 15.69 and 15.86 ns on
+--corner tt --samples 0`) the extracted core gives 16.11 ns rising and
+15.99 ns falling delay, where the schematic gives 15.69 and 15.86 ns on
 the same bench; over the 90 samples of the run above the delays span
-14.9 to 16.7 ns.
+15.1 to 16.9 ns.
 `signoff/jeslar.toml` names the core's layout, so every whole-circuit
 bench simulates the extracted core.
 
