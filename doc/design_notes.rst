@@ -193,10 +193,10 @@ for the schematic. Each bus now spans only its own connections, the tail
 bus runs between the two fold buses over the input pair, an empty track
 separates them over the sinks, and the latch and vcas buses separate
 OUTP from OUTN. The coupling fell to 1.5 fF between the fold nodes and
-3.4 fF between the outputs, and the extracted delays are 16.06 ns rising
-and 15.81 ns falling at tt (15.83 and 15.83 ns at slow_cold), within
-0.4 ns of the schematic. Both are still over the 12 ns of the loop-delay
-budget, as the schematic was.
+3.4 fF between the outputs, and the extracted delays became 16.06 ns
+rising and 15.81 ns falling at tt (15.83 and 15.83 ns at slow_cold),
+within 0.4 ns of the schematic. Both are still over the 12 ns of the
+loop-delay budget, as the schematic was.
 
 Operating point of the comparator bench
 ---------------------------------------

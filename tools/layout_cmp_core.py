@@ -182,8 +182,6 @@ def mos_row(items, y, gate_nets, top_nets, tap_net):
     A bus spans only its own connections, so that buses of a differential pair
     run side by side no further than they must; None in top_nets leaves a track
     empty. Returns the y of the tap strip above the row."""
-    for item in items:
-        item.row_y = y
     left, right = place(items, y)
     top_y = y + max(item.height for item in items)
     gate_bus = {net: y - ROW_GATE - i * BUS_PITCH for i, net in enumerate(gate_nets)}
