@@ -52,9 +52,9 @@ ccmp cmp 0 20f
 * device under test, supply currents probed
 vprobe_driver vin vin_driver 0
 vprobe_zcd vin vin_zcd 0
-xdriver vin_driver 0 cmp zc gp gn jeslar_driver
+xdriver vin_driver 0 cmp zc gp gn gd jeslar_driver
 xzcd vin_zcd 0 pgnd lx gn izcd zc jeslar_zcd
-xpower pvin pgnd gp gn lx jeslar_power
+xpower pvin pgnd gp gn gd lx vout jeslar_power
 
 * inductor and an output held at 1.1 v
 * vstart sets about 10 ma in the inductor at the operating point and then
@@ -71,7 +71,7 @@ rout l3 vout 1
 vout vout 0 1.1
 
 .option method=gear reltol=1e-4
-.save v(cmp) v(gp) v(gn) v(zc) v(lx) v(pvin) v(pgnd) v(vin) i(linductor)
+.save v(cmp) v(gp) v(gn) v(gd) v(zc) v(lx) v(pvin) v(pgnd) v(vin) i(linductor)
 + i(vprobe_driver) i(vprobe_zcd)
 .tran 0.1n 3.9u 0 2n
 
@@ -102,6 +102,10 @@ let gp_rise3 = -1
 let gn_rise3 = -1
 let zc_rise2 = -1
 let gn_fall3 = -1
+let gd_fall1 = -1
+let gp_fall2 = -1
+let gd_rise1 = -1
+let gd_fall2 = -1
 
 * mp off and mn on at 10 ma
 meas tran cmp_fall1 when v(cmp)=$&half fall=1
@@ -130,8 +134,14 @@ meas tran gn_rise3 when v(gn)=$&half rise=3
 meas tran zc_rise2 when v(zc)=$&half rise=2
 meas tran gn_fall3 when v(gn)=$&half fall=3
 
+* damper on after each trip, off ahead of mp from idle
+meas tran gd_fall1 when v(gd)=$&half fall=1
+meas tran gp_fall2 when v(gp)=$&half fall=2
+meas tran gd_rise1 when v(gd)=$&half rise=1
+meas tran gd_fall2 when v(gd)=$&half fall=2
+
 let missing = 0
-foreach edge cmp_fall1 gp_rise1 gn_rise1 lx_fall1 cmp_rise1 gn_fall1 gp_fall1 lx_rise1 cmp_fall2 gp_rise2 gn_rise2 zc_rise1 gn_fall2 cmp_rise2 cmp_fall3 gp_rise3 gn_rise3 zc_rise2 gn_fall3
+foreach edge cmp_fall1 gp_rise1 gn_rise1 lx_fall1 cmp_rise1 gn_fall1 gp_fall1 lx_rise1 cmp_fall2 gp_rise2 gn_rise2 zc_rise1 gn_fall2 cmp_rise2 cmp_fall3 gp_rise3 gn_rise3 zc_rise2 gn_fall3 gd_fall1 gp_fall2 gd_rise1 gd_fall2
   if $edge < 0
     echo "error: edge $edge not found"
     let missing = 1
@@ -156,6 +166,9 @@ if zc_rise2 < cmp_fall3
   let order = 0
 end
 if gn_fall3 < zc_rise2
+  let order = 0
+end
+if gd_fall1 < zc_rise1 or gd_rise1 < cmp_rise2 or gd_fall2 < zc_rise2
   let order = 0
 end
 if order < 1
@@ -201,22 +214,35 @@ if zcd_trip_short_ma < zcd_trip_ma
   let zcd_trip_ma = zcd_trip_short_ma
 end
 
-* supply current while idle, over three periods of the ringing at lx
-let ring_start = -1
-let ring_end = -1
-meas tran ring_start when v(lx)=1.1 rise=1 td=$&gn_fall2
-meas tran ring_end when v(lx)=1.1 rise=4 td=$&gn_fall2
-if ring_start < 0 or ring_end < 0 or ring_end > cmp_rise2
+* damper against the switches, all gates judged at half swing
+let damper_on = v(gd) lt half
+let overlap = damper_on and (v(gp) lt half or v(gn) gt half)
+meas tran overlap_time integ overlap from=0 to=3.9u
+meas tran damper_time integ damper_on from=0 to=3.9u
+let damper_overlap_ns = 1e9*overlap_time
+let damper_on_ns = 1e9*damper_time
+let damper_lead_ns = 1e9*(gp_fall2 - gd_rise1)
+let damper_lag_ns = 1e9*(gd_fall1 - gn_fall2)
+let lag2 = 1e9*(gd_fall2 - gn_fall3)
+if lag2 < damper_lag_ns
+  let damper_lag_ns = lag2
+end
+
+* supply current while idle, from 200 ns after the trip, once the damped
+* lx has settled, to the next cmp edge
+let idle_start = gn_fall2 + 200n
+if idle_start > cmp_rise2
   echo "error: no idle window"
   quit 1
 end
-meas tran idriver avg i(vprobe_driver) from=$&ring_start to=$&ring_end
-meas tran izcd avg i(vprobe_zcd) from=$&ring_start to=$&ring_end
+meas tran idriver avg i(vprobe_driver) from=$&idle_start to=$&cmp_rise2
+meas tran izcd avg i(vprobe_zcd) from=$&idle_start to=$&cmp_rise2
 let idle_driver_ua = 1e6*idriver
 let idle_zcd_ua = 1e6*izcd
 
 print dead_time_ns dead_time_on_ns dead_time_off_ns delay_on_ns delay_off_ns
 print ron_p_ohm ron_n_ohm zcd_trip_ma zcd_trip_long_ma zcd_trip_short_ma
 print idle_driver_ua idle_zcd_ua
+print damper_overlap_ns damper_on_ns damper_lead_ns damper_lag_ns
 .endc
 .end

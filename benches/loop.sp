@@ -24,7 +24,7 @@ ibn 0 nd dc 0 ac 0
 xamp vin 0 vrefa inn iamp vout sense xd xg nd ng jeslar_amp
 
 * idle power stage and the inductor path
-xpower vin 0 vin 0 lx jeslar_power
+xpower vin 0 vin 0 0 lx vout jeslar_power
 lout lx lr 130u
 rout lr vout 13.6
 xcout vout 0 cap_cmim w=258e-6 l=258e-6

@@ -10,9 +10,9 @@ xcore VIN GND sense vrefc RANGE icmp outp outn jeslar_cmp_core
 xcout VIN GND outp outn idrv cmp jeslar_cmp_out
 
 * buck switch and its control
-xdriver VIN GND cmp zc gp gn jeslar_driver
+xdriver VIN GND cmp zc gp gn gd jeslar_driver
 xzcd VIN GND PGND LX gn izcd zc jeslar_zcd
-xpower PVIN PGND gp gn LX jeslar_power
+xpower PVIN PGND gp gn gd LX VOUT jeslar_power
 
 * 100 pF of cmim at 1.5 fF/um2
 xcap VOUT GND cap_cmim w=258.2e-6 l=258.2e-6

@@ -1,4 +1,4 @@
-.subckt jeslar_driver VIN GND CMP ZC GP GN
+.subckt jeslar_driver VIN GND CMP ZC GP GN GD
 * gate sense
 * each sense inverter is skewed so that it flips only once its switch is off,
 * and its weak, long device sets the dead time (about 3.3 ns at tt)
@@ -58,7 +58,22 @@ xnb2 gn1 drive_n GND GND sg13_hv_nmos w=3u l=0.45u ng=1
 xnc1 GN gn1 VIN VIN sg13_hv_pmos w=50u l=0.4u ng=5
 xnc2 GN gn1 GND GND sg13_hv_nmos w=20u l=0.45u ng=2
 
+* lx damper gate, gd = nand(drive_p, q, sense_n)
+* gd falls once the latch has set and mn's gate is down. drive_p falls one
+* gate after cmp, so gd rises while mp's buffers are still switching
+* 8 um pmos on drive_p for the turn-off edge into the damper's 80 um gate
+xda1 GD drive_p VIN VIN sg13_hv_pmos w=8u l=0.4u ng=1
+* drive_p carries the timed edge, so the q and sense_n devices are minimum
+* size, which keeps the latch and the dead-time node light
+xda2 GD q VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xda3 GD sense_n VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+* turn-on is not timed, minimum stack
+xda4 GD drive_p da1 GND sg13_hv_nmos w=1u l=0.45u ng=1
+xda5 da1 q da2 GND sg13_hv_nmos w=1u l=0.45u ng=1
+xda6 da2 sense_n GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+
 * wire loads
+cgd GD GND 20f
 cgp GP GND 100f
 cgn GN GND 60f
 cgp1 gp1 GND 15f

@@ -1,4 +1,4 @@
-.subckt jeslar_power PVIN PGND GP GN LX
+.subckt jeslar_power PVIN PGND GP GN GD LX VOUT
 * 10 um fingers on both switches
 * mp at 8.65 kohm um (vsg = 1.7 v) gives 3.6 ohm, sized for conduction loss
 * at 13 mA and 70 % duty, with 5.7 pC of gate charge
@@ -7,6 +7,15 @@ xmp LX GP PVIN PVIN sg13_hv_pmos w=2400u l=0.4u ng=240
 * it conducts only in the off time, and its drop is what the zero-current
 * detector reads
 xmn LX GN PGND PGND sg13_hv_nmos w=800u l=0.45u ng=80
+
+* lx damper, on while the zero-current latch holds both switches off
+* about 3.5 kohm in all damps the lx ring (130 uH on 2.4 pF, 7.4 kohm) near
+* critically. The switch sits on the vout side, where its vsg stays at
+* vout, since lx near 1.1 V leaves an nmos with its gate at vin off
+* 80 um gives 0.6 kohm at slow_cold and 145 uA of saturation current
+xmd VOUT GD dm PVIN sg13_hv_pmos w=80u l=0.4u ng=8
+* 3.0 kohm of rppd takes the lx swing
+xrd dm LX PGND rppd w=1e-6 l=11.5e-6 b=0
 
 * wire loads
 clx LX PGND 200f
