@@ -24,7 +24,7 @@ set num_threads=1
 * the whole circuit stalls (timestep too small) at some comparator edges
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
-save v(vout) i(lout)
+save v(vout) i(lout) @iload[current]
 tran 1n 17u 0 1n uic
 rusage time
 meas tran vout_settled find v(vout) at=4.95u
@@ -35,5 +35,13 @@ let undershoot_mv = 1000*(vout_settled - vout_low)
 let overshoot_mv = 1000*(vout_high - vout_settled)
 let il_min_ma = 1000*il_min
 print undershoot_mv overshoot_mv il_min_ma
+
+* ringing figures come from the post
+let vout = v(vout)
+let il = i(lout)
+let iload = @iload[current]
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vout il iload
 .endc
 .end

@@ -9,10 +9,13 @@ from .waves import (
     MeasureError,
     loop_margins,
     band,
+    crossings,
     cycle_window,
     edge_delays,
+    excursion,
     read,
     require,
+    ringing_pp,
     ripple_pp,
     switching_frequency,
     trip_points,
@@ -49,6 +52,45 @@ def steady(data, iload, cycles=5, path=""):
         "band_centre_ma": 1e3 * linear.centre,
         "band_width_ma": 1e3 * linear.width,
         "efficiency_pct": 100 * window_mean(t, vout, window) * iload / power_in,
+        "vout_excursion_mv": 1e3 * excursion(t, vout, window),
+    }
+
+
+def _first_after(times, moment, what):
+    later = times[times > moment]
+    if len(later) == 0:
+        raise MeasureError(f"{what} not found after {moment:g} s")
+    return float(later[0])
+
+
+def step(data, cutoff=30e6, after=500e-9, release=2e-6, path=""):
+    if not cutoff > 0 or not after > 0 or not release > 0:
+        raise MeasureError("--cutoff, --after and --release must be positive")
+    t, vout, il, iload = require(data, ["time", "vout", "il", "iload"], path)
+
+    # each load edge spans its 10 to 90 % crossings
+    low, high = float(iload.min()), float(iload.max())
+    if not high > low:
+        raise MeasureError("the load never steps")
+    ten = low + 0.1 * (high - low)
+    ninety = low + 0.9 * (high - low)
+    rise_start = _first_after(crossings(t, iload, ten, 1)[0], -math.inf, "rising load edge")
+    rise_end = _first_after(crossings(t, iload, ninety, 1)[0], rise_start, "end of the rising load edge")
+    fall_start = _first_after(crossings(t, iload, ninety, -1)[0], rise_end, "falling load edge")
+    fall_end = _first_after(crossings(t, iload, ten, -1)[0], fall_start, "end of the falling load edge")
+
+    rise = ringing_pp(t, vout, (rise_start, rise_end + after), cutoff)
+    fall = ringing_pp(t, vout, (fall_start, fall_end + after), cutoff)
+
+    # after the release the inductor empties through mn; the window opens as
+    # its current first falls through zero
+    empty = _first_after(crossings(t, il, 0.0, -1)[0], fall_end, "inductor current falling through zero")
+    return {
+        "ringing_rise_mv": 1e3 * rise,
+        "ringing_fall_mv": 1e3 * fall,
+        "ringing_mv": 1e3 * max(rise, fall),
+        "release_ringing_mv": 1e3 * ripple_pp(t, vout, (empty, empty + release)),
+        "empty_us": 1e6 * (empty - fall_end),
     }
 
 
@@ -127,6 +169,14 @@ def parse(argv):
     kind.add_argument("--iload", type=float, required=True, help="load current in A")
     kind.add_argument("--cycles", type=int, default=5, help="whole switching cycles averaged")
 
+    kind = kinds.add_parser("step", help="ringing after each load edge and after the release")
+    kind.add_argument("file", nargs="?")
+    kind.add_argument("--cutoff", type=float, default=30e6, help="high-pass corner in Hz")
+    kind.add_argument("--after", type=float, default=500e-9,
+                      help="time in s judged after each load edge")
+    kind.add_argument("--release", type=float, default=2e-6,
+                      help="time in s judged once the inductor has emptied")
+
     kind = kinds.add_parser("comparator", help="trip points, offset, hysteresis and delays")
     kind.add_argument("file", nargs="?")
     kind.add_argument("--split", type=float, required=True,
@@ -154,6 +204,8 @@ def main(argv=None):
         data = read(path)
         if arguments.kind == "steady":
             figures = steady(data, arguments.iload, arguments.cycles, path)
+        elif arguments.kind == "step":
+            figures = step(data, arguments.cutoff, arguments.after, arguments.release, path)
         elif arguments.kind == "comparator":
             figures = comparator(data, arguments.split, path)
         elif arguments.kind == "loop":

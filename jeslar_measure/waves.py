@@ -166,6 +166,55 @@ def ripple_pp(t, v, window):
     return float(values.max() - values.min())
 
 
+def excursion(t, v, window):
+    # largest departure from the mean over the same window
+    mean = window_mean(t, v, window)
+    _, values = _clip(t, v, window)
+    return float(np.max(np.abs(values - mean)))
+
+
+def resample(t, v, window, step):
+    t, v = _check_pair(t, v)
+    start, end = window
+    if not step > 0:
+        raise MeasureError("resampling step must be positive")
+    if not start < end:
+        raise MeasureError(f"empty window {start:g} to {end:g}")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} is outside the record {t[0]:g} to {t[-1]:g}")
+    times = start + step * np.arange(int(np.floor((end - start) / step)) + 1)
+    return times, np.interp(times, t, v)
+
+
+def highpass(values, step, corner, order=4):
+    # zero-phase: the squared magnitude of a Butterworth high-pass, applied in
+    # the frequency domain after the line through the end points is taken
+    # out, so the record's wrap-around adds no step
+    values = np.asarray(values, dtype=float)
+    if len(values) < 4:
+        raise MeasureError("fewer than four samples to filter")
+    line = np.linspace(values[0], values[-1], len(values))
+    spectrum = np.fft.rfft(values - line)
+    ratio = np.fft.rfftfreq(len(values), step) / corner
+    spectrum *= ratio ** (2 * order) / (1 + ratio ** (2 * order))
+    return np.fft.irfft(spectrum, len(values))
+
+
+def ringing_pp(t, v, window, corner, step=0.25e-9, margin=200e-9):
+    # the filter runs over a margin either side, which holds its end effects
+    # outside the window that is judged
+    t, v = _check_pair(t, v)
+    start, end = window
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} is outside the record {t[0]:g} to {t[-1]:g}")
+    times, values = resample(t, v, (max(start - margin, t[0]), min(end + margin, t[-1])), step)
+    filtered = highpass(values, step, corner)
+    inside = (times >= start) & (times <= end)
+    if inside.sum() < 2:
+        raise MeasureError(f"window {start:g} to {end:g} holds fewer than two samples")
+    return float(filtered[inside].max() - filtered[inside].min())
+
+
 def band(t, i_linear, window):
     _, values = _clip(t, i_linear, window)
     low = float(values.min())

@@ -1,8 +1,10 @@
 import filecmp
 import importlib.util
 import math
+import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +15,16 @@ from jeslar_measure import (
     band,
     crossings,
     edge_delays,
+    excursion,
+    highpass,
     read,
+    ringing_pp,
     ripple_pp,
     switching_frequency,
     trip_points,
     window_mean,
 )
-from jeslar_measure.cli import comparator, igamma, main, plain, steady
+from jeslar_measure.cli import comparator, igamma, main, plain, steady, step
 from jeslar_measure import cli, waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,6 +202,7 @@ STEADY = {
     "band_centre_ma": 2.0,
     "band_width_ma": 3.0,
     "efficiency_pct": 100 * 1.1 * 15e-3 / (1.7 * 0.5e-3 + 1.7 * 12e-3),
+    "vout_excursion_mv": 10.0,
 }
 
 
@@ -282,6 +288,110 @@ def test_steady_missing_column():
     del data["ipvin"]
     with pytest.raises(MeasureError, match="ipvin"):
         steady(data, 15e-3)
+
+
+def post_command(bench):
+    config = tomllib.loads((ROOT / "signoff" / "jeslar.toml").read_text())
+    return next(entry["post"] for entry in config["bench"] if entry["name"] == bench)
+
+
+@pytest.mark.parametrize("iload, expected", [(None, 15e-3), ("0.0036", 3.6e-3)])
+def test_steady_post_takes_load_from_signoff(iload, expected):
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES))
+    environment.pop("SIGNOFF_ILOAD", None)
+    if iload is not None:
+        environment["SIGNOFF_ILOAD"] = iload
+    result = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post_command("steady")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, check=False)
+    assert result.returncode == 0, result.stderr
+    share = 100 * 13e-3 / expected
+    assert figures(result.stdout)["buck_share_pct"] == pytest.approx(share, rel=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_excursion_takes_the_larger_side(sign, reverse):
+    t = np.arange(5.0)
+    v = sign * np.array([0.0, 8.0, 0.0, -3.0, 0.0])
+    if reverse:
+        v = v[::-1]
+    # the mean is 1.25 toward the larger peak, which then stands 6.75 off it
+    assert excursion(t, v, (0.0, 4.0)) == pytest.approx(6.75)
+
+
+# step
+
+STEP = {
+    "ringing_rise_mv": 6.0,
+    "ringing_fall_mv": 14.0,
+    "ringing_mv": 14.0,
+    "release_ringing_mv": 16.0,
+    "empty_us": 1.56,
+}
+
+
+def test_step_file(capsys):
+    code, out, err = run(capsys, "step", CASES / "step.dat")
+    assert code == 0, err
+    result = figures(out)
+    assert list(result) == list(STEP)
+    # the 50 MHz bursts are triangles, whose fundamental the filter trims by 2 %
+    for name in ("ringing_rise_mv", "ringing_fall_mv", "ringing_mv"):
+        assert result[name] == pytest.approx(STEP[name], rel=0.05), name
+    for name in ("release_ringing_mv", "empty_us"):
+        assert result[name] == pytest.approx(STEP[name], rel=1e-6), name
+
+
+@pytest.mark.parametrize("rise, fall", [(6e-3, 14e-3), (14e-3, 6e-3)])
+def test_step_ringing_keeps_each_edge_and_worst(monkeypatch, rise, fall):
+    monkeypatch.setattr(make_cases, "STEP_BURSTS", [(1.2e-6, rise), (3.2e-6, fall)])
+    result = step(make_cases.step())
+    assert result["ringing_rise_mv"] == pytest.approx(1e3 * rise, rel=0.05)
+    assert result["ringing_fall_mv"] == pytest.approx(1e3 * fall, rel=0.05)
+    assert result["ringing_mv"] == pytest.approx(14.0, rel=0.05)
+
+
+@pytest.mark.parametrize("frequency, gain", [(10e6, 0.0), (30e6, 0.5), (100e6, 1.0)])
+def test_highpass_corner(frequency, gain):
+    step_time = 0.25e-9
+    t = np.arange(8000) * step_time
+    filtered = highpass(np.sin(2 * np.pi * frequency * t), step_time, 30e6)
+    middle = filtered[2000:6000]
+    assert (middle.max() - middle.min()) / 2 == pytest.approx(gain, abs=0.01)
+
+
+def test_ringing_ignores_slow_ramp():
+    t = np.linspace(0, 2e-6, 2001)
+    v = 1.1 - 0.05 * t / 2e-6 + 0.002 * np.sin(2 * np.pi * 60e6 * t)
+    assert ringing_pp(t, v, (0.5e-6, 1.5e-6), 30e6) == pytest.approx(4e-3, rel=0.02)
+
+
+def test_step_release_needs_empty_inductor():
+    data = make_cases.step()
+    data["il"] = np.maximum(data["il"], 0.1e-3)
+    with pytest.raises(MeasureError, match="through zero"):
+        step(data)
+
+
+def test_step_record_ends_inside_a_window():
+    data = make_cases.step()
+    short = data["time"] <= 5e-6
+    with pytest.raises(MeasureError, match="outside"):
+        step({name: column[short] for name, column in data.items()})
+
+
+def test_step_flat_load():
+    data = make_cases.step()
+    data["iload"] = np.zeros_like(data["iload"])
+    with pytest.raises(MeasureError, match="never steps"):
+        step(data)
+
+
+def test_step_missing_column():
+    data = make_cases.step()
+    del data["il"]
+    with pytest.raises(MeasureError, match="il"):
+        step(data)
 
 
 # comparator
@@ -396,6 +506,9 @@ def test_comparator_from_arrays():
     ["igamma", CASES / "missing.dat"],
     ["steady", CASES / "steady.dat", "--iload", 0],
     ["steady", CASES / "steady.dat", "--iload", 0.015, "--cycles", 0],
+    ["step", CASES / "step_truncated.dat"],
+    ["step", CASES / "step.dat", "--release", 0],
+    ["step", CASES / "missing.dat"],
 ])
 def test_bad_input_fails_with_message(capsys, argv):
     code, out, err = run(capsys, *argv)

@@ -25,6 +25,18 @@ RAMPS = [(30e-6, 1, 12e-9), (35e-6, -1, 9e-9), (40e-6, 1, 15e-9), (45e-6, -1, 7e
 RAMP_TIME = 100e-9
 CMP_EDGE = 2e-9
 
+# step: 0 to 15 mA and back with 100 ns edges, a 50 MHz burst after each
+# edge and a 10 MHz ring once the inductor has emptied
+STEP_RISE = 1e-6
+STEP_FALL = 3e-6
+STEP_EDGE = 100e-9
+STEP_BURSTS = [(1.2e-6, 6e-3), (3.2e-6, 14e-3)]
+STEP_STRAY = (2.2e-6, 40e-3)
+STEP_BURST_TIME = 100e-9
+STEP_EMPTY = 4.65e-6
+STEP_RING = 16e-3
+STEP_END = 7e-6
+
 # igamma: one load triangle
 IGAMMA_PEAK = 6e-3
 IGAMMA_UP = 3.6e-3
@@ -76,6 +88,34 @@ def steady():
     }
 
 
+def burst(start, pp, frequency=50e6, length=STEP_BURST_TIME):
+    half = 0.5 / frequency
+    count = int(round(length / half))
+    return [(start + index * half, 0.0 if index in (0, count) else pp / 2 * (-1) ** index)
+            for index in range(count + 1)]
+
+
+def step():
+    load = [(0.0, 0.0), (STEP_RISE, 0.0), (STEP_RISE + STEP_EDGE, 15e-3),
+            (STEP_FALL, 15e-3), (STEP_FALL + STEP_EDGE, 0.0), (STEP_END, 0.0)]
+    il = [(0.0, 0.0), (1.5e-6, 0.0), (2.5e-6, 14e-3), (STEP_FALL, 14e-3), (STEP_EMPTY, 0.0),
+          (STEP_EMPTY + 50e-9, -0.1e-3), (STEP_EMPTY + 100e-9, 0.0), (STEP_END, 0.0)]
+
+    # slow dip and rise around the edges, which the high-pass must remove
+    slow = [(0.0, 0.0), (STEP_RISE, 0.0), (STEP_RISE + 0.5e-6, -20e-3), (STEP_RISE + 1e-6, 0.0),
+            (STEP_FALL, 0.0), (STEP_FALL + 0.5e-6, 20e-3), (STEP_FALL + 1e-6, 0.0),
+            (STEP_EMPTY - 150e-9, 0.0), (STEP_EMPTY - 50e-9, -30e-3), (STEP_EMPTY, 0.0),
+            (STEP_EMPTY + 2.1e-6, 0.0), (STEP_EMPTY + 2.2e-6, 30e-3), (STEP_END, 30e-3)]
+    fast = [(0.0, 0.0)]
+    for start, pp in STEP_BURSTS + [STEP_STRAY]:
+        fast += burst(start, pp)
+    fast += burst(STEP_EMPTY, STEP_RING, frequency=10e6, length=2e-6)
+    fast.append((STEP_END, 0.0))
+
+    time, (load, il, slow, fast) = sample([load, il, slow, fast])
+    return {"time": time, "vout": 1.1 + slow + fast, "il": il, "iload": load}
+
+
 def comparator():
     slope = 0.25 / 10e-6
     up_time = (INN + TRIP_UP) / slope
@@ -116,6 +156,7 @@ def igamma(trips=True):
 def main(folder=HERE):
     folder = Path(folder)
     write(folder / "steady.dat", steady())
+    write(folder / "step.dat", step())
     write(folder / "comparator.dat", comparator())
     write(folder / "igamma.dat", igamma())
     write(folder / "igamma_no_trip.dat", igamma(trips=False))
@@ -127,6 +168,9 @@ def main(folder=HERE):
     # cut inside a row, as a run stopped while writing would leave it
     text = (folder / "steady.dat").read_text()
     (folder / "steady_truncated.dat").write_text(text[: len(text) * 2 // 3].rstrip("\n")[:-20])
+
+    lines = (folder / "step.dat").read_text().splitlines()
+    (folder / "step_truncated.dat").write_text("\n".join(lines[:20]) + "\n" + lines[20][:-20])
 
     # repeated times, as wrdata prints them near a breakpoint, then one that goes back
     lines = (folder / "igamma.dat").read_text().splitlines()
