@@ -27,7 +27,17 @@ xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
 * 0 to 6 mA and back, 0.6 mA/us
 vload vout vl 0
 iload vl 0 pwl(0 0 2u 0 12u 6m 22u 0)
-.nodeset v(vout)=1.1
+
+* node sets near the slow_cold solution, from which the operating point
+* converges directly at every corner; without them ngspice falls back to a
+* transient operating point. The comparator starts low, as at zero load
+.nodeset v(vout)=1.10 v(x)=0.89 v(nd)=0.63 v(sense)=0 v(cmp)=0 v(xamp.v2)=0.29
+.nodeset v(iamp)=0.55 v(icmp)=0.54 v(idrv)=0.09 v(izcd)=0.55
+.nodeset v(xbias.ng)=0.86 v(xbias.pg)=0.54 v(xbias.rs)=0.08 v(xbias.st)=0.01
+.nodeset v(outp)=0.89 v(outn)=1.58 v(xcore.latch)=0.65 v(xcore.tail)=1.03
+.nodeset v(xcore.fold1)=0.42 v(xcore.fold2)=0.23 v(xcore.nbias)=0.86
+.nodeset v(xcore.vcas)=1.24 v(xcore.inject)=1.60
+.nodeset v(xcout.drive)=1.60 v(xcout.gain)=0.09 v(xcout.mirror)=0.66
 
 .control
 set num_threads=1
