@@ -28,10 +28,13 @@ xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
 vload vout vl 0
 iload vl 0 pwl(0 0 2u 0 12u 6m 22u 0)
 
-* node sets near the slow_cold solution, from which the operating point
-* converges directly at every corner; without them ngspice falls back to a
-* transient operating point. The comparator starts low, as at zero load
-.nodeset v(vout)=1.10 v(x)=0.89 v(nd)=0.63 v(sense)=0 v(cmp)=0 v(xamp.v2)=0.29
+* node sets at the slow_cold solution, from which the operating point
+* converges directly at every corner and mismatch sample; without them
+* ngspice falls back to a transient operating point. The amplifier's
+* miller and x damping capacitor nodes need their own. The comparator
+* starts low, as at zero load
+.nodeset v(vout)=1.10 v(x)=0.89 v(nd)=0.63 v(sense)=0 v(cmp)=0
+.nodeset v(xamp.v2)=0.29 v(xamp.cz)=0.86 v(xamp.xr)=0.89
 .nodeset v(iamp)=0.55 v(icmp)=0.54 v(idrv)=0.09 v(izcd)=0.55
 .nodeset v(xbias.ng)=0.86 v(xbias.pg)=0.54 v(xbias.rs)=0.08 v(xbias.st)=0.01
 .nodeset v(outp)=0.89 v(outn)=1.58 v(xcore.latch)=0.65 v(xcore.tail)=1.03
