@@ -63,9 +63,9 @@ def _first_after(times, moment, what):
     return float(later[0])
 
 
-def step(data, cutoff=30e6, after=500e-9, release=2e-6, path=""):
-    if not cutoff > 0 or not after > 0 or not release > 0:
-        raise MeasureError("--cutoff, --after and --release must be positive")
+def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, path=""):
+    if not cutoff > 0 or not after > 0 or not release > 0 or not empty > 0:
+        raise MeasureError("--cutoff, --after, --release and --empty must be positive")
     t, vout, il, iload = require(data, ["time", "vout", "il", "iload"], path)
 
     # each load edge spans its 10 to 90 % crossings
@@ -82,15 +82,17 @@ def step(data, cutoff=30e6, after=500e-9, release=2e-6, path=""):
     rise = ringing_pp(t, vout, (rise_start, rise_end + after), cutoff)
     fall = ringing_pp(t, vout, (fall_start, fall_end + after), cutoff)
 
-    # after the release the inductor empties through mn; the window opens as
-    # its current first falls through zero
-    empty = _first_after(crossings(t, il, 0.0, -1)[0], fall_end, "inductor current falling through zero")
+    # after the release the inductor empties through mn. A damped inductor
+    # current creeps toward zero without crossing it, so the window opens as
+    # it first falls through a small threshold
+    emptied = _first_after(crossings(t, il, empty, -1)[0], fall_end,
+                           f"inductor current falling through {empty:g} A")
     return {
         "ringing_rise_mv": 1e3 * rise,
         "ringing_fall_mv": 1e3 * fall,
         "ringing_mv": 1e3 * max(rise, fall),
-        "release_ringing_mv": 1e3 * ripple_pp(t, vout, (empty, empty + release)),
-        "empty_us": 1e6 * (empty - fall_end),
+        "release_ringing_mv": 1e3 * ripple_pp(t, vout, (emptied, emptied + release)),
+        "empty_us": 1e6 * (emptied - fall_end),
     }
 
 
@@ -176,6 +178,8 @@ def parse(argv):
                       help="time in s judged after each load edge")
     kind.add_argument("--release", type=float, default=2e-6,
                       help="time in s judged once the inductor has emptied")
+    kind.add_argument("--empty", type=float, default=10e-6,
+                      help="inductor current in A under which the inductor counts as empty")
 
     kind = kinds.add_parser("comparator", help="trip points, offset, hysteresis and delays")
     kind.add_argument("file", nargs="?")
@@ -205,7 +209,8 @@ def main(argv=None):
         if arguments.kind == "steady":
             figures = steady(data, arguments.iload, arguments.cycles, path)
         elif arguments.kind == "step":
-            figures = step(data, arguments.cutoff, arguments.after, arguments.release, path)
+            figures = step(data, arguments.cutoff, arguments.after, arguments.release,
+                           arguments.empty, path)
         elif arguments.kind == "comparator":
             figures = comparator(data, arguments.split, path)
         elif arguments.kind == "loop":

@@ -326,7 +326,9 @@ STEP = {
     "ringing_fall_mv": 14.0,
     "ringing_mv": 14.0,
     "release_ringing_mv": 16.0,
-    "empty_us": 1.56,
+    # 14 mA falls to zero in 1.65 us, and the inductor counts as empty 10 uA
+    # above zero, 1.56 us after the load edge ends
+    "empty_us": 1.56 - 1e6 * 10e-6 * 1.65e-6 / 14e-3,
 }
 
 
@@ -369,8 +371,20 @@ def test_ringing_ignores_slow_ramp():
 def test_step_release_needs_empty_inductor():
     data = make_cases.step()
     data["il"] = np.maximum(data["il"], 0.1e-3)
-    with pytest.raises(MeasureError, match="through zero"):
+    with pytest.raises(MeasureError, match="falling through"):
         step(data)
+
+
+def test_step_release_of_damped_inductor():
+    # the inductor current decays toward zero without crossing it
+    data = make_cases.step()
+    t = data["time"]
+    tail = t > make_cases.STEP_EMPTY - 100e-9
+    start = t[tail][0]
+    data["il"] = np.where(tail, 0.2e-3 * np.exp(-(t - start) / 40e-9), data["il"])
+    result = step(data)
+    expected = start + 40e-9 * np.log(0.2e-3 / 10e-6) - (make_cases.STEP_FALL + 0.09e-6)
+    assert result["empty_us"] == pytest.approx(1e6 * expected, rel=0.02)
 
 
 def test_step_record_ends_inside_a_window():

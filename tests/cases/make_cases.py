@@ -104,7 +104,7 @@ def step():
     # slow dip and rise around the edges, which the high-pass must remove
     slow = [(0.0, 0.0), (STEP_RISE, 0.0), (STEP_RISE + 0.5e-6, -20e-3), (STEP_RISE + 1e-6, 0.0),
             (STEP_FALL, 0.0), (STEP_FALL + 0.5e-6, 20e-3), (STEP_FALL + 1e-6, 0.0),
-            (STEP_EMPTY - 150e-9, 0.0), (STEP_EMPTY - 50e-9, -30e-3), (STEP_EMPTY, 0.0),
+            (STEP_EMPTY - 170e-9, 0.0), (STEP_EMPTY - 70e-9, -30e-3), (STEP_EMPTY - 20e-9, 0.0),
             (STEP_EMPTY + 2.1e-6, 0.0), (STEP_EMPTY + 2.2e-6, 30e-3), (STEP_END, 30e-3)]
     fast = [(0.0, 0.0)]
     for start, pp in STEP_BURSTS + [STEP_STRAY]:
