@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# steady bench at the typical corner and 1.7 V, low range only; the plot
-# leaves out the 1.8 V run that the efficiency row adds
+# steady bench at the typical corner and 1.7 V, low range only, at 15 mA so
+# the band-edge row adds no run; the plot leaves out the 1.8 V run that the
+# efficiency row adds
 STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
@@ -32,7 +33,7 @@ signoff:
 steady:
 	mkdir -p doc
 	status=0; \
-	$(SIGNOFF) sim signoff/jeslar.toml steady --corner tt --at range=$(STEADY_RANGE) --samples 0 || status=$$?; \
+	$(SIGNOFF) sim signoff/jeslar.toml steady --corner tt --at range=$(STEADY_RANGE) --at iload=0.015 --samples 0 || status=$$?; \
 	set -- $$(ls $(STEADY_RUNS)/tt_*/steady.dat 2>/dev/null | grep -v vdd); \
 	if [ $$# -ne 1 ] || [ ! -f "$$1" ]; then \
 		echo "make steady: expected one steady.dat under $(STEADY_RUNS), found: $$*" >&2; exit 1; \
