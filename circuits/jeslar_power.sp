@@ -9,10 +9,10 @@ xmp LX GP PVIN PVIN sg13_hv_pmos w=2400u l=0.4u ng=240
 xmn LX GN PGND PGND sg13_hv_nmos w=800u l=0.45u ng=80
 
 * lx damper, on while the zero-current latch holds both switches off
-* about 3.5 kohm in all damps the lx ring (130 uH on 2.4 pF, 7.4 kohm) near
-* critically. The switch sits on the vout side, where its vsg stays at
-* vout, since lx near 1.1 V leaves an nmos with its gate at vin off
-* 80 um gives 0.6 kohm at slow_cold and 145 uA of saturation current
+* about 3.5 kohm in all, half the 7.4 kohm of the lx ring (130 uH, 2.4 pF)
+* the pmos sits on the vout side, so its vsg stays at vout; an nmos with its
+* gate at vin would stay off with lx near 1.1 V at slow_cold
+* 80 um for 0.6 kohm and 145 uA of saturation current at slow_cold
 xmd VOUT GD dm PVIN sg13_hv_pmos w=80u l=0.4u ng=8
 * 3.0 kohm of rppd takes the lx swing
 xrd dm LX PGND rppd w=1e-6 l=11.5e-6 b=0

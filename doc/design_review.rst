@@ -33,9 +33,8 @@ figure.
      - The local loop is damped on its own. The loop bench injects at the
        outer loop, at X and at the gate of MN, and prints the smallest
        margin of the loops that are closed at that load.
-     - loop (``phase_margin``, ``loop_sourcing``, ``loop_sinking``); the
-       step bench's check for ringing above 30 MHz is not built yet
-       (pending).
+     - loop (``phase_margin``, ``loop_sourcing``, ``loop_sinking``); step
+       ringing above 30 MHz after each edge (``step_ringing``, pending).
    * - R3
      - high
      - tt and slow_cold, 0 to 15 mA in 100 ns. A small-signal estimate of
@@ -104,8 +103,8 @@ figure.
        transconductance.
      - The gate of MN is damped by 2 kohm into 10 pF.
      - loop with injection at the gate of MN at 1, 5 and 14.5 mA sinking
-       (``loop_sinking``); the ringing check of the step bench is not built
-       yet (pending).
+       (``loop_sinking``); step ringing above 30 MHz after each edge
+       (``step_ringing``, pending).
    * - R11
      - high
      - Any corner, mismatch. A standing current made as the difference of
