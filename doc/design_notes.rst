@@ -149,63 +149,65 @@ Inductor ringing after the zero-current trip
 
 Once the zero-current detector opened Mn after a release from 15 mA, the
 inductor rang with the capacitance of LX near 9 MHz, and VOUT carried 18 mV
-peak to peak of it from 15.5 to 17 us (step bench, slow_cold, schematic;
-19 mV at fast_hot). LX is now tied to VOUT through a PMOS switch and 3 kohm
-of rppd while the zero-current latch holds both switches off, which is about
-half the ring's characteristic impedance of 7.4 kohm. Over the same window
-VOUT now moves 0.04 mV at slow_cold and 0.0 mV at fast_hot, and the
-inductor current settles within about 100 ns. The idle bench's inductor
-current 6 us after the release fell from 6.9 uA to 0.1 nA at tt, which the
-idle bench now lists in as_printed, since it reads as a missing unit prefix.
-An NMOS switch with its gate at VIN was not used, because LX sits near
-1.1 V and leaves it under threshold at slow_cold.
+peak to peak of it from 15.5 to 17 us (step bench, slow_cold, schematic; 19
+mV at fast_hot). LX is now tied to VOUT through a PMOS switch and 3 kohm of
+rppd while the zero-current latch holds both switches off, about half the
+ring's characteristic impedance of 7.4 kohm. Over the same window VOUT now
+moves 0.04 mV at slow_cold and 0.0 mV at fast_hot, and the inductor current
+settles within about 100 ns. An NMOS switch with its gate at VIN was not
+used, because LX sits near 1.1 V and leaves it under threshold at
+slow_cold.
+
+The idle bench's inductor current 6 us after the release fell from 6.9 uA
+to 0.1 nA at tt. The bench lists il_late_ua in as_printed, since a value
+that small otherwise reads as a missing unit prefix.
 
 Damper switched off late
 ------------------------
 
 The first damper gate was nand(q, sense_n), so its turn-off followed the
-latch output q, which a single 1 um device pulls down. Its gate crossed half
-swing only 0.27 ns before the gate of Mp at tt (driver bench, schematic).
-The gate now also takes drive_p, which falls one stage after CMP, through an
-8 um PMOS. The damper's gate leads Mp's by 0.55 ns at tt, 0.61 ns at
-slow_cold and 0.55 ns at fast_hot, and the damper and either switch are
-never on together.
+latch output q, which a single 1 um device pulls down. Its gate crossed
+half swing only 0.27 ns before the gate of Mp at tt (driver bench,
+schematic). The gate now also takes drive_p, which falls one stage after
+CMP, through an 8 um PMOS. The damper's gate leads Mp's by 0.55 ns at tt,
+0.61 ns at slow_cold and 0.55 ns at fast_hot, and the damper and either
+switch are never on together.
 
 Sink device holds on as the inductor empties
 --------------------------------------------
 
 After a release from 15 mA, VOUT dips about 80 mV as the inductor current
-falls through 0.8 to 0 mA, just before the zero-current trip, and then
+falls from 0.8 mA to zero, just before the zero-current trip, and then
 recovers to 22 mV above 1.1 V. MN of the output stage still sinks 0.46 mA
 when the inductor current reaches zero, because its gate moves only 20 mV
-in that time through its 2 kohm and 10 pF damping, and MP sources up to
-1.3 mA against it (step bench, tt, schematic). The step bench's
+in that time through its 2 kohm and 10 pF damping, and MP sources up to 1.3
+mA against it (step bench, tt, schematic). The step bench's
 release_ringing_mv, taken over the 2 us after the inductor has emptied,
-reads 67.7 mV at tt, 93.3 mV at slow_cold and 11.2 mV at
-fast_hot against the 10 mV row, and the row is pending. The fix belongs to
-the output stage, whose sink gate is to be driven from a low-impedance node.
+reads 67.7 mV at tt, 93.3 mV at slow_cold and 11.2 mV at fast_hot against
+the 10 mV row, and the row is pending. The fix belongs to the output stage,
+whose sink gate is to be driven from a low-impedance node.
 
 Operating point of the igamma bench
 -----------------------------------
 
 The igamma bench's operating point converged only through ngspice's
-transient fallback, at every corner. Node sets at the tt solution failed at
-slow_cold, and node sets on the ports, the bias, the comparator and the
+transient fallback at tt and slow_cold. Node sets at the tt solution failed
+at slow_cold, and node sets on the ports, the bias, the comparator and the
 output of stage 2 failed in 4 of 30 cases (three corners, both ranges, the
 nominal models and four mismatch samples). Adding the two amplifier nodes
 that sit between a capacitor and a resistor (the Miller zero and the X
-damping branch) converged directly in all 30. The node sets
-use the slow_cold solution and start the comparator low. The fallback's
-state differed little: MN's standing current at tt moved from 31.40 to
-31.30 uA.
+damping branch) converged directly in all 30. The node sets use the
+slow_cold solution and start the comparator low. The fallback's state
+differed little: MN's standing current at tt moved from 31.40 to 31.30 uA.
 
 Band edge moves with I_gamma
 ----------------------------
 
 At 3.6 mA the zero-current latch sets every cycle only at tt. At slow_cold
-the upper trip is 2.86 mA and the inductor's valley at 3.6 mA is 0.50 mA,
-above the detector's trip of 0.26 to 0.32 mA, so the buck runs continuous
-(steady bench, schematic). At fast_hot the upper trip is 4.04 mA, so the
-buck stops after one cycle at 3.6 mA. The band-edge rows therefore run at
-3.6 mA at tt, 3.2 mA at slow_cold and 4.2 mA at fast_hot, where the valley
-is 0.14, 0.09 and 0.28 mA and the latch sets every cycle.
+the upper trip is 2.86 mA (igamma bench, schematic), and the inductor's
+valley at 3.6 mA is 0.50 mA, above the detector's trip of 0.26 to 0.32 mA
+(driver bench), so the buck runs continuous. At fast_hot the upper trip is
+4.04 mA, and the buck stops after one cycle at 3.6 mA. The band-edge rows
+therefore run at 3.6 mA at tt, 3.2 mA at slow_cold and 4.2 mA at fast_hot,
+where the valley is 0.14, 0.09 and 0.28 mA and the latch sets every cycle
+(steady bench, schematic).
