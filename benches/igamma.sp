@@ -28,19 +28,25 @@ xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
 vload vout vl 0
 iload vl 0 pwl(0 0 2u 0 12u 6m 22u 0)
 
-* node sets at the slow_cold solution, from which the operating point
-* converges directly at every corner and mismatch sample; without them
-* ngspice falls back to a transient operating point. The amplifier's
-* miller and x damping capacitor nodes need their own. The comparator
-* starts low, as at zero load
-.nodeset v(vout)=1.10 v(x)=0.89 v(nd)=0.63 v(sense)=0 v(cmp)=0
-.nodeset v(xamp.v2)=0.29 v(xamp.cz)=0.86 v(xamp.xr)=0.89
-.nodeset v(iamp)=0.55 v(icmp)=0.54 v(idrv)=0.09 v(izcd)=0.55
-.nodeset v(xbias.ng)=0.86 v(xbias.pg)=0.54 v(xbias.rs)=0.08 v(xbias.st)=0.01
-.nodeset v(outp)=0.89 v(outn)=1.58 v(xcore.latch)=0.65 v(xcore.tail)=1.03
-.nodeset v(xcore.fold1)=0.42 v(xcore.fold2)=0.23 v(xcore.nbias)=0.86
-.nodeset v(xcore.vcas)=1.24 v(xcore.inject)=1.60
-.nodeset v(xcout.drive)=1.60 v(xcout.gain)=0.09 v(xcout.mirror)=0.66
+* node sets that run with vdd from the slow_cold solution at 1.6 V to the
+* fast_hot one at 1.8 V, from which the operating point converges directly
+* at every corner and mismatch sample; without them ngspice falls back to a
+* transient operating point. The amplifier's miller and x damping capacitor
+* nodes need their own. The comparator starts low, as at zero load
+.nodeset v(vout)=1.10 v(sense)=0 v(cmp)=0
+.nodeset v(x)={0.89+2.25*(vdd-1.6)} v(nd)={0.63-1.26*(vdd-1.6)}
+.nodeset v(xamp.v2)={0.29+0.95*(vdd-1.6)} v(xamp.cz)={0.86-0.47*(vdd-1.6)}
+.nodeset v(xamp.xr)={0.89+2.25*(vdd-1.6)}
+.nodeset v(iamp)={0.55+1.26*(vdd-1.6)} v(izcd)={0.55+1.26*(vdd-1.6)}
+.nodeset v(icmp)={0.54+1.24*(vdd-1.6)} v(idrv)=0.09
+.nodeset v(xbias.ng)={0.86-0.47*(vdd-1.6)} v(xbias.pg)={0.54+1.28*(vdd-1.6)}
+.nodeset v(xbias.rs)={0.08+0.20*(vdd-1.6)} v(xbias.st)=0.01
+.nodeset v(outp)={0.89-0.68*(vdd-1.6)} v(outn)={1.58+0.67*(vdd-1.6)}
+.nodeset v(xcore.latch)={0.65+0.40*(vdd-1.6)} v(xcore.tail)={1.03-0.51*(vdd-1.6)}
+.nodeset v(xcore.fold1)={0.42+0.71*(vdd-1.6)} v(xcore.fold2)={0.23+0.66*(vdd-1.6)}
+.nodeset v(xcore.nbias)={0.86-0.46*(vdd-1.6)} v(xcore.vcas)={1.24+0.55*(vdd-1.6)}
+.nodeset v(xcore.inject)={vdd} v(xcout.drive)={vdd}
+.nodeset v(xcout.gain)={0.09+0.07*(vdd-1.6)} v(xcout.mirror)={0.66+1.73*(vdd-1.6)}
 
 .control
 set num_threads=1

@@ -192,13 +192,16 @@ Operating point of the igamma bench
 
 The igamma bench's operating point converged only through ngspice's
 transient fallback at tt and slow_cold. Node sets at the tt solution failed
-at slow_cold, and node sets on the ports, the bias, the comparator and the
-output of stage 2 failed in 4 of 30 cases (three corners, both ranges, the
-nominal models and four mismatch samples). Adding the two amplifier nodes
-that sit between a capacitor and a resistor (the Miller zero and the X
-damping branch) converged directly in all 30. The node sets use the
-slow_cold solution and start the comparator low. The fallback's state
-differed little: MN's standing current at tt moved from 31.40 to 31.30 uA.
+at slow_cold. Node sets at the slow_cold solution on the ports, the bias,
+the comparator and the output of stage 2 avoided the fallback but still
+needed gmin or source stepping at fast_hot and in some mismatch samples,
+over 30 cases (three corners, both ranges, the nominal models and four
+mismatch samples). Node sets that run with vdd from the slow_cold solution
+at 1.6 V to the fast_hot one at 1.8 V, with the two amplifier nodes that
+sit between a capacitor and a resistor added (the Miller zero and the X
+damping branch), converge directly in all 30. They start the comparator
+low. The fallback's state differed little: MN's standing current at tt
+moved from 31.40 to 31.30 uA (igamma bench, schematic).
 
 Band edge moves with I_gamma
 ----------------------------
