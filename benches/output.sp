@@ -17,7 +17,7 @@ xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
 
 * idle power stage and the inductor path
-xpower vin 0 vin 0 lx jeslar_power
+xpower vin 0 vin 0 0 lx vout jeslar_power
 lout lx lr 130u
 rout lr vout 13.6
 
