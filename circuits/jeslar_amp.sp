@@ -136,15 +136,6 @@ xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
 xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
 xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
-* slope path: a rise of vout pushes its charge into bd through a
-* common-gate pmos whose gate follows vout only slowly
-*xsb BD vg sb sb sg13_hv_pmos w=20u l=0.45u ng=2
-xsbs sb IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
-xcsb VOUT sb cap_cmim w=115.5e-6 l=115.5e-6
-xsg vg vg VOUT VOUT sg13_hv_pmos w=20u l=0.45u ng=2
-xsgs vg nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
-* 5 pF, so vg follows vout with about 30 ns
-xcsg vg GND cap_cmim w=57.7e-6 l=57.7e-6
 * auxiliary sink
 xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
 .ends
