@@ -44,18 +44,21 @@ xmt XD vt st GND sg13_hv_nmos w=40u l=0.45u ng=4
 xmts st nb GND GND sg13_hv_nmos w=90u l=2u ng=20
 * 10 pF, above the 1/gm of mt (400 ohm) up to about 40 MHz
 xct VOUT st cap_cmim w=81.6e-6 l=81.6e-6
-* mpf loads x with gm of mp over 80, so the x loop keeps its crossover as
+* mpf loads x with gm of mp over 60, so the x loop keeps its crossover as
 * the load grows; mr2, a copy of mpf, returns mpf's current to a sink
 * whose gate is filtered at 1.6 MHz, so only the conductance stays at x;
 * a slower filter let mpf hold x up for 0.5 us after a step at slow_cold
+* the sink is 10 % wider than its diode, because mr2's lower vsd left x
+* unable to fall to 0.25 V at 15 mA and slow_cold
 xmpf XD XD VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xmr2 dn2 XG VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xdn2 dn2 dn2 GND GND sg13_hv_nmos w=13.3u l=1u ng=2
 xrf dn2 dnf GND rppd w=1e-6 l=384e-6 b=0
 xcf dnf GND cap_cmim w=25.8e-6 l=25.8e-6
 xsk XD dnf GND GND sg13_hv_nmos w=14.7u l=1u ng=2
-* x damping: 4 kohm into 5 pF; mdamp turns on as x falls with load, so
-* the damping conductance grows with gm of mp
+* x damping: 4 kohm into 5 pF; mdamp bypasses part of the 4 kohm as x
+* falls with load; at 40 um it put the whole 5 pF on x and cost the
+* x loop 20 degrees at 15 mA and fast_hot
 xrd XD xr GND rppd w=1e-6 l=15.4e-6 b=0
 xcd xr VIN cap_cmim w=57.7e-6 l=57.7e-6
 xmdamp XD VIN xr GND sg13_hv_nmos w=10u l=0.45u ng=1
@@ -92,15 +95,18 @@ xcnd ndr GND cap_cmim w=81.6e-6 l=81.6e-6
 xmn VOUT NG GND GND sg13_hv_nmos w=1440u l=0.45u ng=120
 
 * deficit path
-* when a dip cuts the sense current under 20 uA, twenty times the shortfall
+* when a dip cuts the sense current under 20 uA, five times the shortfall
 * pulls x down; at rest the sense current keeps z low and the path off
+* at 15 mA and slow_cold the sense current sits near 13 uA, so this path is
+* inside the x loop there; a gain of 20 left that loop 10 degrees
 xmdc z md GND GND sg13_hv_nmos w=5u l=0.5u ng=2
 xzr z IB VIN VIN sg13_hv_pmos w=20u l=2u ng=4
 xmzd z z GND GND sg13_hv_nmos w=2u l=0.45u ng=1
 xmzx XD z GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * transient enhancement
-* window detector, vout against ref, 20 uA a side
+* window detector, vout against ref, 20 uA a side at gm/id near 14 /V;
+* 40 um2 a side keeps its offset sigma near 1 mV against the 25 mV window
 xwt wt nb GND GND sg13_hv_nmos w=36u l=2u ng=8
 xw1 w1 VOUT wt GND sg13_hv_nmos w=40u l=1u ng=4
 xw2 w2 REF wt GND sg13_hv_nmos w=40u l=1u ng=4
@@ -110,7 +116,8 @@ xc2 n2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * source side: 2 i1 up against i2 down, so the drive pulls ad down only
-* once vout sits a window below ref
+* once vout sits a window below ref, nVt ln 2, 25 mV at tt and 18 mV at
+* slow_cold
 xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
 xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 * clamp holds ad where the auxiliary source idles at 20 uA; its wells are
@@ -124,7 +131,8 @@ xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
 xsa AD vt sa GND sg13_hv_nmos w=20u l=0.45u ng=2
 xsas sa nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
 xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
-* auxiliary source and its 1:20 replica
+* auxiliary source and its 1:20 replica; 800 um carries 15 mA at 1.4 V
+* of vsg at slow_cold, and the replica joins mr's drain under the cascode
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
 xmar rd AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
 
@@ -136,6 +144,6 @@ xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
 xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
 xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
-* auxiliary sink
+* auxiliary sink, 13 mA at 1.3 V of vgs at slow_cold
 xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
 .ends
