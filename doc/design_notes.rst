@@ -384,3 +384,47 @@ valley at 3.6 mA is 0.50 mA, above the detector's trip of 0.26 to 0.32 mA
 therefore run at 3.6 mA at tt, 3.2 mA at slow_cold and 4.2 mA at fast_hot,
 where the valley is 0.14, 0.09 and 0.28 mA and the latch sets every cycle
 (steady bench, schematic).
+
+X loop load and the deficit path
+--------------------------------
+
+With the transient-enhancement path in place, the X loop at 15 mA was
+traced on the loop bench's operating-point currents. At slow_cold the
+sense device carried 5 to 13 uA at full load, under the 20 uA at which the
+deficit path acts, so the deficit path's gain of 20 was inside the X loop
+and left it 10 degrees. With a gain of 5, X loaded by 1/60 of MP instead of
+1/80, the return sink 10 % wider than its diode (mr2 sits at a lower
+source-drain voltage than mpf, so an equal copy returned too little and X
+could not fall to 0.25 V at slow_cold) and a 10 um triode switch in the
+damping branch instead of 40 um, the loop bench gives 62.6, 70.5 and
+59.8 degrees at zero load and 50.9, 54.8 and 46.4 degrees at 15 mA at tt,
+slow_cold and fast_hot (schematic, ``signoff sim signoff/jeslar.toml loop``
+at each corner). At 2 and 3.5 mA fast_hot keeps only 39.9 and 40.3 degrees.
+A 1/40 load gave 48.6 degrees at 15 mA and fast_hot but raised the ripple
+at tt from 19 to 31 mV, over the 30 mV row, because the local loop is
+softer against the inductor's slope changes; 1/60 gives 23.0 mV at tt and
+25.2 mV at slow_cold. Removing the triode switch altogether left 41.9
+degrees at 3.5 mA and fast_hot.
+
+A second slope path, from VOUT through a common-gate PMOS into the gate of
+the auxiliary sink, cut the output bench's release overshoot to 45 mV but
+set off a 60 MHz oscillation during the hand-over at slow_cold (97 to
+114 mV), with either coupling capacitor from 2 to 20 pF and with 2 kohm in
+series. It was removed.
+
+Sink loop gain
+--------------
+
+The sink loop keeps 24 to 37 degrees at 1 and 5 mA sinking, because the
+current gain from the sense device to MN (2 in the excess detector, 120 in
+MN's mirror) puts its crossover near 60 MHz, above the pole of MN's gate.
+MN at 60 times its diode, with the standing current kept by a doubled ratio
+current, gave 45.2 to 54.3 degrees at 1 and 5 mA at the three corners, but
+at 14.5 mA the sense device ran out of current near 150 to 200 uA, MN
+reached only 9.6 to 12.3 mA and VOUT rose to 1.14 to 1.16 V. A sense device
+twice as wide did not raise that limit and took 15 degrees from the
+sourcing margins. The maximum sink current is set by the loop gain times
+the sense device's range above its rest current, so a stable sink loop
+needs a wider range in the sense current (a lower rest current with a
+larger mirror to X) or a regulated diode at MN's gate that allows a lower
+mirror ratio. The 120:1 mirror is kept and loop_sinking stays pending.
