@@ -64,7 +64,7 @@ readme:
 # only a run that could not start (exit 2 or above) stops the target.
 CROSSINGS ?= crossings/jeslar_crossings.toml
 
-crossings:
+crossings: layout
 	status=0; $(SIGNOFF) run $(CROSSINGS) || status=$$?; \
 	if [ $$status -gt 1 ]; then echo "make crossings: signoff run stopped with exit $$status" >&2; exit $$status; fi
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS) --out doc/crossings.rst

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before any circuit was
 designed, and reviewed again when the output stage and the zero-current
-detector were built. Each fault below was shown with a concrete case. The
+detector were built (R and Z rows), when the first whole-circuit netlist
+ran (L rows) and when the output stage was split by function (T rows). Each fault below was shown with a concrete case. The
 last column names the bench and row of ``signoff/jeslar.toml`` that covers
 it; a row that is not met yet is listed in ``signoff/pending`` with its
 figure.
@@ -82,12 +83,13 @@ figure.
      - high
      - tt, 0 to 15 mA. A fixed damping network at X cannot hold the X loop,
        whose stiffness follows g_m(MP) over twenty times.
-     - A diode-connected fraction of MP (1/80) loads X, and a copy of it
-       returns its current through a sink with a 0.3 MHz filtered gate, so
-       only its conductance stays at X. A triode NMOS in the damping
-       branch turns on as X falls.
-     - loop at 0, 0.5, 2, 3.5 and 15 mA (``loop_sourcing``,
-       ``phase_margin``).
+     - A diode-connected 1/60 of MP loads X, and a copy of it returns its
+       current through a sink with a 1.6 MHz filtered gate, 10 % wider so
+       that X is still pulled down at full load. The triode switch of the
+       damping branch is small (10 um), and the deficit path has a gain
+       of 5, since at 15 mA it acted inside the X loop with a gain of 20.
+     - loop at 0, 0.5, 2, 3.5 and 15 mA (``phase_margin``,
+       ``loop_sourcing``).
    * - R9
      - high
      - tt at zero load. A fixed-bias output stage fast enough for the
@@ -124,3 +126,102 @@ figure.
      - driver with 10 samples at every corner (``zcd_reverse_current``);
        step (``release_reverse_current``); idle enters zero load from
        15 mA in both ranges (``idle_after_release``).
+   * - L1
+     - high
+     - slow_cold, 0 to 15 mA in 100 ns. VOUT falls 100 mV within 20 ns
+       while X has moved under 0.3 V; the X loop crosses at 7.8 MHz at
+       zero load and a damping capacitor joins X as it falls.
+     - The output stage is split by function. A transient-enhancement path
+       (a window detector on VOUT against VREF) drives an 800 um auxiliary
+       source and a 400 um auxiliary sink of its own, and a common-gate
+       slope path pulls the auxiliary source's gate with 20 pF from VOUT.
+     - step at every corner (``undershoot``, pending); output bench, the
+       stage alone (``aux_source_idle``, ``aux_sink_idle``); idle at tt
+       (``quiescent``).
+   * - L2
+     - high
+     - slow_cold, release from 15 mA. MN's gate climbs 0.3 V in 100 ns
+       through its 2 kohm and 10 pF damping while VOUT peaks 104 mV high.
+     - The auxiliary sink takes the release while MN's gate follows. MN's
+       gate is still damped by 2 kohm into 10 pF; a regulated diode at
+       the gate is not built.
+     - step at every corner (``overshoot``, pending); loop at 1, 5 and
+       14.5 mA sinking (``loop_sinking``, pending).
+   * - L3
+     - high
+     - slow_cold, 15 mA of linear current. The X loop has 10 degrees and
+       VOUT rings near 50 MHz through the whole edge; the step bench does
+       not look for ringing.
+     - X is loaded by 1/60 of MP, which holds 46 degrees or more at 15 mA.
+       The step bench prints VOUT's peak-to-peak ringing above 30 MHz after
+       each edge.
+     - loop at 15 mA every corner (``phase_margin``); step
+       (``step_ringing``, pending).
+   * - L4
+     - medium
+     - every corner. The operating points of the loop, comparator and
+       igamma benches converge only through ngspice's transient fallback.
+     - Node sets in the comparator and igamma benches, and in the loop
+       bench at zero load. The loop bench prints the bias current and the
+       currents of MP, MS, MN and the auxiliary devices at its operating
+       point.
+     - comparator and igamma logs carry no fallback note; the loop bench's
+       logs still carry it at some loads and corners (pending).
+   * - L5
+     - medium
+     - crossing corners. No configuration, command or record of the runs
+       at the crossings exists.
+     - ``crossings/jeslar_crossings.toml``, kept outside ``signoff/``, and
+       ``make crossings``, which writes ``doc/crossings.rst`` with every
+       figure, misses and failed runs included.
+     - ``make crossings`` and its table.
+   * - L6
+     - medium
+     - slow_cold, release to zero load. After the detector opens Mn, the
+       inductor rings with LX near 9 MHz and VOUT carries about 20 mV of
+       it for microseconds.
+     - A PMOS switch and 3 kohm of rppd damp LX to VOUT while the
+       zero-current latch holds both switches off; the driver enables it
+       and the driver bench checks that it never overlaps a switch.
+     - step (``release_ringing``, pending, where the figure is now MN's
+       late sinking rather than the LX ring); driver
+       (``damper_overlap``).
+   * - T1
+     - high
+     - any corner, 0 to 15 mA in 100 ns. A path that fires on VOUT's slope
+       stops once VOUT falls slowly while the load still rises.
+     - The path is triggered by VOUT's level outside a window of about
+       25 mV (18 mV at slow_cold) and stays on while VOUT is outside; the
+       slope path only adds to the start.
+     - step at every corner (``undershoot``, pending).
+   * - T2
+     - high
+     - 2 and 15 mA. A path that couples VOUT onto X with a gain of 33
+       reopens R8.
+     - The path drives auxiliary devices of its own, and the auxiliary
+       source has a 1:20 replica into the cascode of MP's replica.
+     - the loop bench does not yet read the path's own loop with its
+       detector held in conduction (pending).
+   * - T3
+     - high
+     - release from 15 mA, and cycles whose inductor valley reaches zero.
+       The LX ring could trip the path and start a spurious cycle.
+     - LX is damped while both switches are off (L6).
+     - steady at the band edge, where the latch sets every cycle
+       (``band_edge_excursion`` rows at 3.6, 3.2 and 4.2 mA); step
+       (``release_ringing``, pending).
+   * - T4
+     - medium
+     - zero load. The 19 mS output-conductance condition forces the local
+       crossover to 30 MHz or more.
+     - The outer loop's damping is held at the small-signal stage's own K,
+       and the step bench judges the stage and path together.
+     - loop (outer margin) and step at every corner.
+   * - T5
+     - medium
+     - 1 mA sinking. The 120:1 diode at MN's gate puts a pole of 7 to 9 MHz
+       on MN's gate, and a follower would move MN's standing current.
+     - Not built. MN's standing current is still set by a ratio current
+       into its diode (R11).
+     - loop at 1, 5 and 14.5 mA sinking (``loop_sinking``, pending);
+       ``mn_standing`` over the igamma samples.
