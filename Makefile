@@ -59,6 +59,7 @@ steady:
 
 readme:
 	$(PYTHON) tools/readme_results.py
+	$(PYTHON) tools/readme_results.py --config signoff/jeslar_cmp_core.toml --results core-results --benches core-benches
 
 # crossing corners, outside CI. A FAIL or OPEN verdict still gets its table;
 # only a run that could not start (exit 2 or above) stops the target.

@@ -8,9 +8,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-RESULTS = ("<!-- results:begin -->", "<!-- results:end -->")
-BENCHES = ("<!-- benches:begin -->", "<!-- benches:end -->")
-
 ANALYSIS_TIME = re.compile(r"^\s*Total analysis time \(seconds\) = ([-+0-9.eE]+)", re.M)
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), (not measured|measured|met|missed)\b")
 
@@ -64,6 +61,7 @@ def load_values(path):
     if rows and not {"row", "where", "value", "netlist"} <= set(rows[0]):
         raise ResultsError(f"{path}: unexpected columns {list(rows[0])}")
     values = {}
+    sources = {}
     for row in rows:
         corner = re.match(r"[^\s,]+", row["where"])
         if not corner:
@@ -73,7 +71,8 @@ def load_values(path):
         except ValueError:
             raise ResultsError(f"{path}: row {row['row']} has value '{row['value']}'") from None
         values.setdefault(row["row"], {}).setdefault(corner[0], []).append(value)
-    return values, sorted({row["netlist"] for row in rows})
+        sources.setdefault(row["row"], set()).add(row["netlist"])
+    return values, sources, sorted({row["netlist"] for row in rows})
 
 
 def margin(spec, value):
@@ -114,7 +113,7 @@ def row_status(spec, items, stretch_notes, measured):
     return "missed" if measured else "not measured"
 
 
-def results_table(config, report, values, netlists, report_path, command):
+def results_table(config, report, values, sources, netlists, report_path, command):
     corners = [corner["name"] for corner in config["corner"]]
     if not corners:
         raise ResultsError("the configuration has no corner")
@@ -126,8 +125,8 @@ def results_table(config, report, values, netlists, report_path, command):
         if found:
             stretch_notes[found[1]] = found[2]
 
-    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Status |",
-             "|---" * (len(corners) + 4) + "|"]
+    lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Status | Source |",
+             "|---" * (len(corners) + 5) + "|"]
     for row in config["spec"]:
         measured = values.get(row["name"], {})
         cells = []
@@ -139,8 +138,9 @@ def results_table(config, report, values, netlists, report_path, command):
             else:
                 cells.append(f"{min(measured[corner], key=lambda value: margin(row, value)):.4g}")
         status = row_status(row, items, stretch_notes, bool(measured))
+        source = ", ".join(sorted(sources.get(row["name"], []))) or "none"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {status} |")
+                     + " | ".join(cells) + f" | {status} | {source} |")
 
     made = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, tz=datetime.timezone.utc)
     source = " and ".join(netlists) if netlists else "no netlist, as nothing was measured"
@@ -149,7 +149,8 @@ def results_table(config, report, values, netlists, report_path, command):
         f"Made by `{command}` (configuration {report['name']}, verdict {report['verdict']}), "
         f"whose report was written {made:%Y-%m-%d %H:%M} UTC. Source: {source}. "
         "Each corner shows the worst value over the row's conditions and samples, "
-        "and n/a marks a corner at which the row does not run.",
+        "n/a marks a corner at which the row does not run, and the source column "
+        "gives the netlist that signoff simulated for the row.",
     ]
     return "\n".join(lines)
 
@@ -192,6 +193,10 @@ def sum_logs(run):
     return sum(found) if found else None
 
 
+def markers(name):
+    return (f"<!-- {name}:begin -->", f"<!-- {name}:end -->")
+
+
 def replace_between(text, markers, body, path):
     begin, end = markers
     if text.count(begin) != 1 or text.count(end) != 1:
@@ -208,6 +213,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/jeslar.toml", help="configuration that the run used")
     parser.add_argument("--report", help="report.json (default: build/signoff/NAME/report.json)")
     parser.add_argument("--readme", default="README.md", help="file with the results and benches markers")
+    parser.add_argument("--results", default="results", help="name of the results table's markers")
+    parser.add_argument("--benches", default="benches", help="name of the bench table's markers")
     arguments = parser.parse_args(argv)
 
     root = Path.cwd()
@@ -218,16 +225,16 @@ def main(argv=None):
         if report["name"] != config["name"]:
             raise ResultsError(f"{report_path} is of {report['name']}, not of {config['name']}")
         runs_folder = report_path.parent / "spec"
-        values, netlists = load_values(runs_folder / "values.csv")
+        values, sources, netlists = load_values(runs_folder / "values.csv")
         command = f"signoff run {arguments.config}"
-        results = results_table(config, report, values, netlists, report_path, command)
+        results = results_table(config, report, values, sources, netlists, report_path, command)
         benches = bench_table(config, runs_folder)
 
         readme = Path(arguments.readme)
         if not readme.is_file():
             raise ResultsError(f"{readme}: no such file")
-        text = replace_between(readme.read_text(), RESULTS, results, readme)
-        text = replace_between(text, BENCHES, benches, readme)
+        text = replace_between(readme.read_text(), markers(arguments.results), results, readme)
+        text = replace_between(text, markers(arguments.benches), benches, readme)
     except (ResultsError, OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
         print(f"readme_results: {error}", file=sys.stderr)
         return 1

@@ -10,6 +10,15 @@ carries the load above I_gamma = 20·V_ref/R_m = 2 mA, so the linear
 regulator only carries a band of current around I_gamma. The RANGE pin sets
 that band to 3 mA (0) or 1 mA (VIN). Every device is sg13_hv.
 
+The linear regulator's output stage is split by function. A small-signal
+stage (pass device MP with its sense loop through X, and the sink device MN)
+holds the loop margins. A transient-enhancement path compares VOUT with
+VREF and, once VOUT leaves a window of about 25 mV, drives an auxiliary
+source and an auxiliary sink of its own; the auxiliary source has its own
+1:20 replica into R_m, so the comparator sees the whole linear current.
+While the zero-current latch holds both power switches off, LX is damped to
+VOUT through a PMOS switch and 3 kohm.
+
 ```
  VREF ─► rnet ─ vrefa 0.4 V ─► amp: stage 1, stage 2 + Cc, output stage ─────────► VOUT ─┬─ 100 pF cmim
  VOUT ─► rnet ─ vfb 0.4 V ───►  │                   │ replica 1:20                       │
@@ -24,11 +33,15 @@ that band to 3 mA (0) or 1 mA (VIN). Every device is sg13_hv.
 
 ## Results
 
-The table is written by `make readme` from the last `signoff run
-signoff/jeslar.toml`. That run was made before the comparator core was
-drawn, so every figure in it comes from the schematic (transistors with
-estimated wire loads); the behavioural model is not built. A row that is
-not met is listed with its reason in `signoff/pending`.
+`make readme` writes the tables below from the last run of each
+configuration in `signoff/`. `signoff/jeslar.toml` judges the whole
+circuit with every analog block on transistors: the comparator core is
+simulated from its extracted layout and every other block from its
+schematic with estimated wire loads, as the source column says for each
+row. `signoff/jeslar_cmp_core.toml` judges the drawn core alone (DRC, LVS
+and its extracted offset). The behavioural model is not built yet. A row
+that is not met is listed with its reason and best figure in
+`signoff/pending`.
 
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
@@ -59,6 +72,11 @@ not met is listed with its reason in `signoff/pending`.
 
 Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-22 21:19 UTC. Source: schematic. Each corner shows the worst value over the row's conditions and samples, and n/a marks a corner at which the row does not run.
 <!-- results:end -->
+
+The drawn comparator core, alone:
+
+<!-- core-results:begin -->
+<!-- core-results:end -->
 
 ## Running it
 
@@ -184,8 +202,9 @@ when the run could not start or its report can't be read.
 
 ## Bench CPU time
 
-Summed over every run of the last `signoff run`, from ngspice's own
-analysis time.
+Summed over every run of the last `signoff run` of each configuration,
+from ngspice's own analysis time. Planted faults rerun their rows in copies
+of the project and are not in these sums.
 
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
@@ -203,3 +222,9 @@ analysis time.
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
+
+The comparator core's configuration, with its 30 mismatch samples at each
+corner:
+
+<!-- core-benches:begin -->
+<!-- core-benches:end -->
