@@ -59,12 +59,13 @@ steady:
 
 readme:
 	$(PYTHON) tools/readme_results.py
+	$(PYTHON) tools/readme_results.py --config signoff/jeslar_cmp_core.toml --results core-results --benches core-benches
 
 # crossing corners, outside CI. A FAIL or OPEN verdict still gets its table;
 # only a run that could not start (exit 2 or above) stops the target.
 CROSSINGS ?= crossings/jeslar_crossings.toml
 
-crossings:
+crossings: layout
 	status=0; $(SIGNOFF) run $(CROSSINGS) || status=$$?; \
 	if [ $$status -gt 1 ]; then echo "make crossings: signoff run stopped with exit $$status" >&2; exit $$status; fi
 	$(PYTHON) tools/crossings_table.py --config $(CROSSINGS) --out doc/crossings.rst
