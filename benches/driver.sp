@@ -70,6 +70,11 @@ xcout4 l3 0 cap_cmim w=129u l=129u
 rout l3 vout 1
 vout vout 0 1.1
 
+* latch and gate nodes start where the first on time has them, since the
+* operating point otherwise fails in some mismatch samples
+.nodeset v(cmp)={vdd} v(gp)=0 v(gn)=0 v(gd)={vdd}
+.nodeset v(xdriver.q)=0 v(xdriver.qb)={vdd} v(zc)=0
+
 .option method=gear reltol=1e-4
 .save v(cmp) v(gp) v(gn) v(gd) v(zc) v(lx) v(pvin) v(pgnd) v(vin) i(linductor)
 + i(vprobe_driver) i(vprobe_zcd)

@@ -50,11 +50,11 @@ iload vl 0 pwl(0 0 2u 0 12u 6m 22u 0)
 
 .control
 set num_threads=1
-* a step limit above 2 ns or the default sparse solver can stall at a
+* a step limit above 1 ns or the default sparse solver can stall at a
 * comparator edge (timestep too small)
 option method=gear reltol=1e-4 klu
 save v(cmp) v(vs) i(vload) @n.xamp.xmn.nsg13_hv_nmos[ids]
-tran 2n 23u 0 2n
+tran 1n 23u 0 1n
 rusage time
 meas tran mn_ids find @n.xamp.xmn.nsg13_hv_nmos[ids] at=1.9u
 let mn_standing_ua = 1e6*mn_ids

@@ -16,8 +16,9 @@ jeslar regulation over a slow load ramp
 vsupply vs 0 pwl(0 0 1u {vdd})
 vpsupply psupply 0 pwl(0 0 1u {vdd})
 rpsupply psupply pvs 0.2
-* 0 to 15 mA in 20 us after 4 us at zero load
-iload vout 0 pwl(0 0 4u 0 24u 15m)
+* 0 to 15 mA in 20 us after 8 us at zero load; at slow_cold the output
+* takes about 4 us after the supplies to settle within 33 mV
+iload vout 0 pwl(0 0 8u 0 28u 15m)
 
 .control
 set num_threads=1
@@ -25,9 +26,9 @@ set num_threads=1
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
 save v(vout)
-tran 1n 28u 0 1n uic
+tran 1n 32u 0 1n uic
 rusage time
-meas tran vout_min_v min v(vout) from=3.5u to=28u
-meas tran vout_max_v max v(vout) from=3.5u to=28u
+meas tran vout_min_v min v(vout) from=7.5u to=32u
+meas tran vout_max_v max v(vout) from=7.5u to=32u
 .endc
 .end

@@ -428,3 +428,19 @@ the sense device's range above its rest current, so a stable sink loop
 needs a wider range in the sense current (a lower rest current with a
 larger mirror to X) or a regulated diode at MN's gate that allows a lower
 mirror ratio. The 120:1 mirror is kept and loop_sinking stays pending.
+
+Slower start and bench stalls with the new output stage
+-------------------------------------------------------
+
+The first whole-circuit run with the transient-enhancement path (clean
+clone, ``.ci/run``) failed three rows that had been met. At slow_cold and
+1.6 V the output had not settled 2.5 us after the supplies, so the
+regulation bench's window, which opened at 3.5 us, caught VOUT at
+1.046 V before the load ramp began; the start-up bench shows VOUT within
+33 mV only 4.1 us after the input crosses 1.5 V at slow_cold. The ramp now
+starts after 8 us at zero load and the window opens at 7.5 us (1.086 V
+at slow_cold and 1.6 V). One igamma sample stalled with timestep too small
+at a comparator edge, as a run had done before at a 20 ns limit, so the
+limit is 1 ns. One driver sample failed its operating point after the
+damper's gate logic was added; node sets on the latch and gate nodes
+start it where the first on time has them.
