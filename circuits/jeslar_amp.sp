@@ -130,6 +130,9 @@ xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
 * common-gate device, so the gate moves by about 20/4 of the step at once
 xsa AD vt sa GND sg13_hv_nmos w=20u l=0.45u ng=2
 xsas sa nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+* returns the common-gate device's 5 uA to ad, so the clamp's balance and
+* the auxiliary source's idle do not follow the bias current
+xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
 xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
 * auxiliary source and its 1:20 replica; 800 um carries 15 mA at 1.4 V
 * of vsg at slow_cold, and the replica joins mr's drain under the cascode

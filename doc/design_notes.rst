@@ -444,3 +444,18 @@ at a comparator edge, as a run had done before at a 20 ns limit, so the
 limit is 1 ns. One driver sample failed its operating point after the
 damper's gate logic was added; node sets on the latch and gate nodes
 start it where the first on time has them.
+
+Auxiliary source idle against the pass device's idle
+----------------------------------------------------
+
+The same clean-clone run gave MN standing currents of 120 to 129 uA in
+three fast_hot samples of the igamma bench (57 and 62 uA in two tt
+samples), against the 20 to 50 uA row. The common-gate slope device drew
+its standing 5 uA from the auxiliary source's gate, so the clamp there
+carried less than its reference and the auxiliary source idled near
+100 uA at fast_hot, more than the 65 uA that MP idles at. In those samples
+MP was cut off and MN sank the difference. A 5 uA source from the bias
+line now returns that current to the gate; the auxiliary source idles at
+8.4, 28.4 and 51.1 uA at slow_cold, tt and fast_hot, and ten samples at
+each of tt and fast_hot give at most 48.9 uA in MN (igamma, schematic).
+The output bench's undershoot rose by 3 to 4 mV.
