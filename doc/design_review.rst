@@ -161,8 +161,8 @@ figure.
      - medium
      - every corner. The operating points of the loop, comparator and
        igamma benches converge only through ngspice's transient fallback.
-     - Node sets in the comparator and igamma benches, and in the loop
-       bench at zero load. The loop bench prints the bias current and the
+     - Node sets in the comparator, igamma and output benches, and in the
+       loop bench near each load's solution. The loop bench prints the bias current and the
        currents of MP, MS, MN and the auxiliary devices at its operating
        point.
      - comparator and igamma logs carry no fallback note; the loop bench's

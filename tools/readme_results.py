@@ -32,7 +32,27 @@ def load_config(path, root, seen=()):
     for key in merged:
         merged[key] += table.get(key, [])
     merged["name"] = table.get("name", path.stem)
+    merged["drawn"] = merged.get("drawn", []) + [cell["name"] for cell in table.get("cell", [])
+                                                 if cell.get("layout")]
+    for name in [included] if isinstance(included, str) else included:
+        merged["drawn"] += load_config(root / name, root, (*seen, path.resolve()))["drawn"]
     return merged
+
+
+def deck_cells(deck, root, drawn):
+    # drawn cells that a deck instantiates, directly or through a file it includes
+    found = set()
+    texts = [deck.read_text(errors="replace")]
+    for line in texts[0].splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (root / words[1]).is_file():
+            texts.append((root / words[1]).read_text(errors="replace"))
+    for text in texts:
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0].lower().startswith("x") and words[-1] in drawn:
+                found.add(words[-1])
+    return sorted(found)
 
 
 def load_report(path):
@@ -113,7 +133,20 @@ def row_status(spec, items, stretch_notes, measured):
     return "missed" if measured else "not measured"
 
 
-def results_table(config, report, values, sources, netlists, report_path, command):
+def row_source(row, config, sources, root):
+    netlists = sorted(sources.get(row["name"], []))
+    if not netlists:
+        return "none"
+    bench = row["figure"].split(".")[0]
+    decks = [entry.get("deck") for entry in config["bench"] if entry["name"] == bench]
+    drawn = deck_cells(root / decks[0], root, config["drawn"]) if decks and decks[0] else []
+    text = ", ".join(netlists)
+    if drawn and netlists == ["schematic"]:
+        text = "schematic, " + " and ".join(drawn) + " extracted"
+    return text
+
+
+def results_table(config, report, values, sources, netlists, report_path, command, root):
     corners = [corner["name"] for corner in config["corner"]]
     if not corners:
         raise ResultsError("the configuration has no corner")
@@ -138,12 +171,14 @@ def results_table(config, report, values, sources, netlists, report_path, comman
             else:
                 cells.append(f"{min(measured[corner], key=lambda value: margin(row, value)):.4g}")
         status = row_status(row, items, stretch_notes, bool(measured))
-        source = ", ".join(sorted(sources.get(row["name"], []))) or "none"
+        source = row_source(row, config, sources, root)
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {status} | {source} |")
 
     made = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, tz=datetime.timezone.utc)
     source = " and ".join(netlists) if netlists else "no netlist, as nothing was measured"
+    if config["drawn"] and netlists == ["schematic"]:
+        source = "schematic, with " + " and ".join(config["drawn"]) + " from its extracted layout wherever a bench holds it"
     lines += [
         "",
         f"Made by `{command}` (configuration {report['name']}, verdict {report['verdict']}), "
@@ -227,7 +262,7 @@ def main(argv=None):
         runs_folder = report_path.parent / "spec"
         values, sources, netlists = load_values(runs_folder / "values.csv")
         command = f"signoff run {arguments.config}"
-        results = results_table(config, report, values, sources, netlists, report_path, command)
+        results = results_table(config, report, values, sources, netlists, report_path, command, root)
         benches = bench_table(config, runs_folder)
 
         readme = Path(arguments.readme)

@@ -44,38 +44,51 @@ that is not met is listed with its reason and best figure in
 `signoff/pending`.
 
 <!-- results:begin -->
-| Row | Limit | Unit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|---|
-| vout_low | min 1.067 | V | 1.087 | 1.086 | 1.086 | met |
-| vout_high | max 1.133 | V | 1.108 | 1.109 | 1.106 | met |
-| undershoot | max 60 | mV | 95.47 | 102.2 | 93.86 | pending |
-| overshoot | max 60 | mV | 100.9 | 104.1 | 89.01 | pending |
-| ripple | max 30 | mV | 19.39 | 19.99 | 20.14 | met |
-| comparator_offset | max 2 (sigma) | mV | 1.026 | 1.01 | 1.024 | met |
-| igamma | 1.4 to 2.6 | mA | 1.902 | 1.751 | 2.304 | met |
-| phase_margin | min 45 | deg | 31 | 10.14 | 27.29 | pending |
-| quiescent | max 800 | uA | 527.8 | n/a | n/a | met |
-| efficiency | min 70 | % | 74.36 | n/a | n/a | stretch met |
-| fsw_low_range | 0.7 to 1.5 | MHz | 0.7345 | n/a | n/a | stretch met |
-| fsw_high_range | 2 to 4.5 | MHz | 2.171 | n/a | n/a | stretch met |
-| hybrid_typical | min 80 | % | 85.94 | n/a | n/a | met |
-| hybrid_corners | min 80 | % | 85.94 | 86.91 | 84.73 | met |
-| startup | max 10 | us | 0.02954 | 0.08686 | -0 | met |
-| model_fsw | max 15 | % | no value | no value | no value | pending |
-| dead_time | min 1 | ns | 3.295 | 3.537 | 2.993 | met |
-| loop_sourcing | min 45 | deg | 41.52 | 36.77 | 38.46 | pending |
-| loop_sinking | min 45 | deg | 25.8 | 27.02 | 24.93 | pending |
-| mn_standing | 20 to 50 | uA | 26.66 | 20.42 | 48.92 | met |
-| idle_after_release | max 200 | uA | 6.918 | 10.48 | 4.683 | met |
-| release_reverse_current | min -1 | mA | -0.1931 | -0.2061 | -0.1802 | met |
-| zcd_reverse_current | min -0.5 | mA | 0.01961 | -0.1855 | 0.2331 | met |
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
+|---|---|---|---|---|---|---|---|
+| vout_low | min 1.067 | V | 1.086 | 1.084 | 1.085 | met | schematic, jeslar_cmp_core extracted |
+| vout_high | max 1.133 | V | 1.111 | 1.112 | 1.109 | met | schematic, jeslar_cmp_core extracted |
+| undershoot | max 60 | mV | 81.83 | 118.1 | 79.08 | pending | schematic, jeslar_cmp_core extracted |
+| overshoot | max 60 | mV | 77.85 | 76.23 | 68.6 | pending | schematic, jeslar_cmp_core extracted |
+| ripple | max 30 | mV | 23.62 | 24.84 | 23.41 | met | schematic, jeslar_cmp_core extracted |
+| comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 1.924 | 1.783 | 2.233 | met | schematic, jeslar_cmp_core extracted |
+| phase_margin | min 45 | deg | 51.67 | 55.21 | 47.71 | met | schematic |
+| quiescent | max 800 | uA | 695.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| efficiency | min 70 | % | 73.21 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_low_range | 0.7 to 1.5 | MHz | 0.7412 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_high_range | 2 to 4.5 | MHz | 2.223 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
+| startup | max 10 | us | 0.02868 | 0.08595 | -0 | met | schematic, jeslar_cmp_core extracted |
+| model_fsw | max 15 | % | no value | no value | no value | pending | none |
+| dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
+| loop_sourcing | min 45 | deg | 43.79 | 48.23 | 41.7 | pending | schematic |
+| loop_sinking | min 45 | deg | 25.93 | 27.19 | 25.1 | pending | schematic |
+| mn_standing | 20 to 50 | uA | 26.66 | 20.29 | 48.92 | met | schematic, jeslar_cmp_core extracted |
+| idle_after_release | max 200 | uA | 9.84e-05 | 1.4e-06 | 0.02217 | met | schematic, jeslar_cmp_core extracted |
+| release_reverse_current | min -1 | mA | -0.02808 | -0.1256 | 2.18e-05 | met | schematic, jeslar_cmp_core extracted |
+| zcd_reverse_current | min -0.5 | mA | 0.3078 | 0.1406 | 0.4755 | met | schematic |
+| aux_source_idle | 5 to 150 | uA | 28.42 | 8.36 | 51.06 | met | schematic |
+| aux_sink_idle | 3 to 80 | uA | 23.22 | 5.458 | 40.2 | met | schematic |
+| step_ringing | max 10 | mV | 42.24 | 47.94 | 33.78 | pending | schematic, jeslar_cmp_core extracted |
+| release_ringing | max 10 | mV | 47.17 | 59.14 | 9.971 | pending | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion | max 15 | mV | 13.79 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_slow_cold | max 15 | mV | n/a | 14.57 | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.08 | met | schematic, jeslar_cmp_core extracted |
+| damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-22 21:19 UTC. Source: schematic. Each corner shows the worst value over the row's conditions and samples, and n/a marks a corner at which the row does not run.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 01:06 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
 
 <!-- core-results:begin -->
+| Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
+|---|---|---|---|---|---|---|---|
+| comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
+
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 01:08 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -209,16 +222,17 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 939.90 |
-| step | 3 | 3 | 219.84 |
-| steady | 7 | 7 | 1157.04 |
-| igamma | 60 | 60 | 1242.80 |
-| comparator | 90 | 90 | 694.24 |
-| loop | 24 | 24 | 729.20 |
-| idle | 7 | 7 | 581.83 |
-| startup | 6 | 6 | 898.97 |
-| driver | 33 | 33 | 549.92 |
-| total | | | 7013.74 |
+| regulation | 6 | 6 | 801.28 |
+| step | 3 | 3 | 193.46 |
+| steady | 10 | 10 | 1232.26 |
+| igamma | 60 | 60 | 2249.94 |
+| comparator | 90 | 90 | 651.53 |
+| loop | 24 | 24 | 281.75 |
+| output | 3 | 3 | 33.16 |
+| idle | 7 | 7 | 458.46 |
+| startup | 6 | 6 | 813.97 |
+| driver | 33 | 33 | 272.85 |
+| total | | | 6988.65 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -227,4 +241,10 @@ The comparator core's configuration, with its 30 mismatch samples at each
 corner:
 
 <!-- core-benches:begin -->
+| Bench | Runs | Runs timed | CPU time (s) |
+|---|---|---|---|
+| comparator | 90 | 90 | 633.60 |
+| total | | | 633.60 |
+
+CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
