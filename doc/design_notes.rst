@@ -222,29 +222,28 @@ loop_sourcing and loop_sinking remain pending with these figures.
 Output stage at the crossing corners
 ------------------------------------
 
-The first crossing run (``make crossings``, schematic) missed the rows of
-the output stage that are pending at the sign-off corners, and four of
-them by more than at any sign-off corner. Every other row held at every
-crossing. The outer loop keeps 75 to 90 degrees, so the loop misses are the
-X loop while sourcing and the MN loop while sinking. The sign-off figures
-are from the schematic run of ``signoff/jeslar.toml`` of 2026-12-22 21:19
-UTC.
+The first crossing run (``make crossings``, schematic, before the output
+stage was split) missed the rows of the output stage that were pending at
+the sign-off corners, four of them by more than at any sign-off corner:
+17.7 degrees at 15 mA (slow_bcs), 36.7 degrees at 3.5 mA (slow_bcs),
+22.5 degrees at 5 mA sinking (fast_wcs), 117.8 mV of undershoot and
+166.1 mV of overshoot (slow_hot). Every other row held at every crossing.
 
-=================  ==================  ============  ================
-Row                Worst at crossings  Corner        Worst at sign-off corners
-=================  ==================  ============  ==============================
-``phase_margin``   17.7 deg at 15 mA   slow_bcs      10.1 deg, slow_cold
-``loop_sourcing``  36.7 deg at 3.5 mA  slow_bcs      36.8 deg, slow_cold
-``loop_sinking``   22.5 deg at -5 mA   fast_wcs      24.9 deg, fast_hot
-``undershoot``     117.8 mV            slow_hot      102.2 mV, slow_cold
-``overshoot``      166.1 mV            slow_hot      104.1 mV, slow_cold
-=================  ==================  ============  ==============================
-
-The causes are those of the entries above: the X loop's gain follows g_m
-of the pass device, and the sink path starts late after a release. Why the
-step is worse at slow_hot than at slow_cold has not been analysed. No fix
-is made to the present output stage, since it is being replaced, and the
-same command runs these rows on the new one.
+The run on the split output stage (``make crossings``, report written
+2026-12-23 01:15 UTC, schematic with the extracted core) holds
+``phase_margin`` at every crossing and misses ``loop_sourcing`` (41.0
+degrees at 2 mA, fast_wcs), ``loop_sinking`` (22.4 degrees at 5 mA
+sinking, fast_wcs), ``undershoot`` (101.6 mV, slow_hot), ``overshoot``
+(81.0 mV, slow_hot), ``step_ringing`` and ``release_ringing``, which are
+pending at the sign-off corners too, and ``ripple`` at slow_hot in the
+3 mA band (34.7 mV against 30 mV). The ripple rose from 29.2 mV with
+X loaded by 1/80 of MP. At 1/80 the ripple at slow_hot is 28.7 mV but the
+X loop keeps only 43.2 degrees at 15 mA and fast_hot, under the
+phase_margin row; at 1/70 the two are 31.5 mV and 45.3 degrees. A
+20 pF or 5 pF slope capacitor gives the same ripple (35.1 mV), so the slope
+path is not its cause. The 1/60 load is kept, since phase_margin is judged
+at the sign-off corners in CI, and the ripple at slow_hot is listed as a
+crossing miss in ``signoff/pending``.
 =======
 Implant gaps between PMOS PCells
 --------------------------------

@@ -147,7 +147,8 @@ schematic's devices and drops the shorted dummies.
 
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
-schematics around it. Its figures are from the extracted layout:
+schematics around it. The figures below are from the extracted layout,
+in the clean-clone run whose report was written 2026-12-23 01:08 UTC:
 
 | check | result |
 |---|---|
