@@ -305,7 +305,7 @@ Operating point of the comparator bench
 The comparator bench reached its operating point only after gmin and
 source stepping (tt, extracted core: dynamic and true gmin stepping
 failed, source stepping completed), and through the transient fallback
-on the schematic in the run reviewed as item L4, which leaves the latch
+on the schematic in the run named by review item L4, which leaves the latch
 in an undefined state. The bench now sets nodes for the state that its
 input implies at the start: sense under vrefc, so outn high and outp
 near 0.85 V, with the fold, tail, bias and second-pair nodes near their
