@@ -251,5 +251,5 @@ CPU time is the analysis time that ngspice prints, summed over every run of a be
 <!-- core-benches:end -->
 
 Together the two configurations took 7044 s (117 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took about 19 minutes of wall time
+analysis time, and the whole `.ci/run` took about 17 minutes of wall time
 on 8 cores in a clean clone (report written 2026-12-23 02:02 UTC).
