@@ -24,6 +24,7 @@ ibn 0 nd dc 0 ac 0
 xamp vin 0 vrefa inn iamp vref vout sense xd xg nd ng ad ad bd bd jeslar_amp
 
 * idle power stage and the inductor path
+* damper gate low, as while the zero-current latch holds both switches off
 xpower vin 0 vin 0 0 lx vout jeslar_power
 lout lx lr 130u
 rout lr vout 13.6
@@ -37,8 +38,8 @@ xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
 * positive iload is drawn from vout, negative is pushed into it
 iload vout 0 {iload}
 
-* node sets near the solution at each load, which let the operating point
-* converge without gmin or source stepping
+* node sets near the solution at each load; the operating point converges
+* directly at zero load, and still falls back at some loads and corners
 .param sourcing={max(iload,0)} sinking={max(-iload,0)}
 .nodeset v(vout)=1.10
 .nodeset v(xd)={0.89+2.25*(vdd-1.6)-40*sourcing} v(xg)={0.89+2.25*(vdd-1.6)-40*sourcing}

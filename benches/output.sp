@@ -17,6 +17,7 @@ xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
 
 * idle power stage and the inductor path
+* damper gate low, as while the zero-current latch holds both switches off
 xpower vin 0 vin 0 0 lx vout jeslar_power
 lout lx lr 130u
 rout lr vout 13.6
@@ -56,7 +57,6 @@ rusage time
 meas tran v_rest find v(vout) at=0.95u
 meas tran v_low min v(vout) from=1u to=3u
 meas tran v_high max v(vout) from=3u to=4.5u
-meas tran v_before find v(vout) at=5.15u
 meas tran v_handover max v(vout) from=5.1u to=7.5u
 let undershoot_mv = 1000*(v_rest - v_low)
 let overshoot_mv = 1000*(v_high - v_rest)

@@ -58,7 +58,7 @@ xcf dnf GND cap_cmim w=25.8e-6 l=25.8e-6
 xsk XD dnf GND GND sg13_hv_nmos w=14.7u l=1u ng=2
 * x damping: 4 kohm into 5 pF; mdamp bypasses part of the 4 kohm as x
 * falls with load; at 40 um it put the whole 5 pF on x and cost the
-* x loop 20 degrees at 15 mA and fast_hot
+* x loop about 12 degrees at 15 mA and fast_hot
 xrd XD xr GND rppd w=1e-6 l=15.4e-6 b=0
 xcd xr VIN cap_cmim w=57.7e-6 l=57.7e-6
 xmdamp XD VIN xr GND sg13_hv_nmos w=10u l=0.45u ng=1
@@ -97,7 +97,7 @@ xmn VOUT NG GND GND sg13_hv_nmos w=1440u l=0.45u ng=120
 * deficit path
 * when a dip cuts the sense current under 20 uA, five times the shortfall
 * pulls x down; at rest the sense current keeps z low and the path off
-* at 15 mA and slow_cold the sense current sits near 13 uA, so this path is
+* at 15 mA and slow_cold the sense current sits near 10 to 13 uA, so this path is
 * inside the x loop there; a gain of 20 left that loop 10 degrees
 xmdc z md GND GND sg13_hv_nmos w=5u l=0.5u ng=2
 xzr z IB VIN VIN sg13_hv_pmos w=20u l=2u ng=4
@@ -106,7 +106,7 @@ xmzx XD z GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * transient enhancement
 * window detector, vout against ref, 20 uA a side at gm/id near 14 /V;
-* 40 um2 a side keeps its offset sigma near 1 mV against the 25 mV window
+* 40 um2 a side, for an offset sigma estimated near 1 mV against the window
 xwt wt nb GND GND sg13_hv_nmos w=36u l=2u ng=8
 xw1 w1 VOUT wt GND sg13_hv_nmos w=40u l=1u ng=4
 xw2 w2 REF wt GND sg13_hv_nmos w=40u l=1u ng=4
@@ -116,11 +116,12 @@ xc2 n2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
 * source side: 2 i1 up against i2 down, so the drive pulls ad down only
-* once vout sits a window below ref, nVt ln 2, 25 mV at tt and 18 mV at
-* slow_cold
+* once vout sits a window below ref, nVt ln 2, estimated at 25 mV at tt
+* and 18 mV at slow_cold
 xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
 xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
-* clamp holds ad where the auxiliary source idles at 20 uA; its wells are
+* clamp holds ad where the auxiliary source idles, 28 uA at tt and 8 to
+* 51 uA over the corners on the output bench; its wells are
 * tied to their sources, because the stack must fit under 1.6 V at slow_cold
 xqi qi nb GND GND sg13_hv_nmos w=2.25u l=2u ng=1
 xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
@@ -130,23 +131,24 @@ xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
 * common-gate device, so the gate moves by about 20/4 of the step at once
 xsa AD vt sa GND sg13_hv_nmos w=20u l=0.45u ng=2
 xsas sa nb GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
 * returns the common-gate device's 5 uA to ad, so the clamp's balance and
 * the auxiliary source's idle do not follow the bias current
 xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
-xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
-* auxiliary source and its 1:20 replica; 800 um carries 15 mA at 1.4 V
-* of vsg at slow_cold, and the replica joins mr's drain under the cascode
+* auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
+* most of a 15 mA step; the replica joins mr's drain under the cascode
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
 xmar rd AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
 
 * sink side: i1 up against 2 i2 down
 xpc BD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xnc BD n2 GND GND sg13_hv_nmos w=20u l=0.45u ng=2
-* clamp holds bd where the auxiliary sink idles at 20 uA
+* clamp holds bd where the auxiliary sink idles, 23 uA at tt and 5 to
+* 40 uA over the corners on the output bench
 xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
 xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
 xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
-* auxiliary sink, 13 mA at 1.3 V of vgs at slow_cold
+* auxiliary sink, sized for the 13 mA hand-over after a release
 xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
 .ends

@@ -458,3 +458,22 @@ line now returns that current to the gate; the auxiliary source idles at
 8.4, 28.4 and 51.1 uA at slow_cold, tt and fast_hot, and ten samples at
 each of tt and fast_hot give at most 48.9 uA in MN (igamma, schematic).
 The output bench's undershoot rose by 3 to 4 mV.
+
+Net name shared inside the amplifier
+------------------------------------
+
+The first netlist of the enhancement path named its detector's nodes e1
+and e2, and e1 was already the excess detector's node in the sink path.
+The two circuits were joined there, the sink path's mirror drew the
+detector's current, and the output bench settled at VOUT = 0.32 V with
+both auxiliary devices on. The detector's nodes are now w1, w2 and n2. An
+instance named xmd clashed the same way with the sense diode and stopped
+ngspice with 'device already exists'.
+
+Iteration limits on the loop bench
+----------------------------------
+
+Raising ngspice's operating-point iteration limits (itl1 500, itl6 200) on
+the loop bench, to avoid the transient fallback, made six of fifteen runs
+fail outright at tt, slow_cold and fast_hot. The limits were left at their
+defaults, and the bench uses node sets near each load's solution instead.
