@@ -78,7 +78,7 @@ that is not met is listed with its reason and best figure in
 | band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.08 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 02:00 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 02:51 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -88,7 +88,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 02:02 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 02:53 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -148,7 +148,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 02:02 UTC:
+in the clean-clone run whose report was written 2026-12-23 02:53 UTC:
 
 | check | result |
 |---|---|
@@ -223,17 +223,17 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 758.62 |
-| step | 3 | 3 | 179.94 |
-| steady | 10 | 10 | 1107.64 |
-| igamma | 60 | 60 | 2080.50 |
-| comparator | 90 | 90 | 615.16 |
-| loop | 24 | 24 | 251.18 |
-| output | 3 | 3 | 21.00 |
-| idle | 7 | 7 | 429.99 |
-| startup | 6 | 6 | 728.84 |
-| driver | 33 | 33 | 262.13 |
-| total | | | 6435.00 |
+| regulation | 6 | 6 | 765.02 |
+| step | 3 | 3 | 177.62 |
+| steady | 10 | 10 | 1133.34 |
+| igamma | 60 | 60 | 2246.15 |
+| comparator | 90 | 90 | 646.22 |
+| loop | 24 | 24 | 261.84 |
+| output | 3 | 3 | 22.65 |
+| idle | 7 | 7 | 450.24 |
+| startup | 6 | 6 | 752.40 |
+| driver | 33 | 33 | 281.84 |
+| total | | | 6737.31 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -244,12 +244,12 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 608.57 |
-| total | | | 608.57 |
+| comparator | 90 | 90 | 641.72 |
+| total | | | 641.72 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7044 s (117 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took about 17 minutes of wall time
-on 8 cores in a clean clone (report written 2026-12-23 02:02 UTC).
+Together the two configurations took 7379 s (123 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took about 18 minutes of wall time
+on 8 cores in a clean clone (report written 2026-12-23 02:53 UTC).
