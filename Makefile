@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
-.PHONY: all gmid test layout layout-png signoff steady readme crossings clean
+.PHONY: all gmid test layout layout-png signoff steady readme crossings loop-nodesets clean
 
 all: gmid test signoff
 
@@ -20,6 +20,12 @@ build/gmid/summary.md: tools/gmid.py
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the loop bench's node sets, from its own operating points at the three
+# corners; run again after a change to the bias, divider, amplifier or power
+# stage (the script refuses an operating point from the transient fallback)
+loop-nodesets: layout
+	$(PYTHON) tools/loop_nodesets.py
 
 LAYOUT_GDS := build/layout/jeslar_cmp_core.gds
 

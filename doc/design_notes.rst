@@ -244,7 +244,6 @@ phase_margin row; at 1/70 the two are 31.5 mV and 45.3 degrees. A
 path is not its cause. The 1/60 load is kept, since phase_margin is judged
 at the sign-off corners in CI, and the ripple at slow_hot is listed as a
 crossing miss in ``signoff/pending``.
-=======
 Implant gaps between PMOS PCells
 --------------------------------
 
@@ -312,7 +311,6 @@ near 0.85 V, with the fold, tail, bias and second-pair nodes near their
 tt values and the nodes near VIN written against ``vdd``. The operating
 point now converges without stepping at tt, slow_cold and fast_hot on
 the extracted core.
-=======
 Inductor ringing after the zero-current trip
 --------------------------------------------
 

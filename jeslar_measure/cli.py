@@ -129,13 +129,16 @@ def igamma(data, path=""):
 
 
 LOOPS = ("outer", "x", "mn")
+# the transient-enhancement path's own loops, read with the detector held
+# in conduction (review item T2); judged apart from the linear loops, both or
+# neither
+ENHANCEMENT = ("ep_source", "ep_sink")
 
 
-def loop(data, path=""):
+def margins_of(data, names, path, figures):
     frequency = require(data, ["frequency"], path)[0]
-    figures = {}
     closed = []
-    for name in LOOPS:
+    for name in names:
         gain, phase = require(data, [f"{name}_db", f"{name}_ph"], path)
         margins = loop_margins(frequency, gain, phase)
         if margins is None:
@@ -147,9 +150,23 @@ def loop(data, path=""):
         if math.isfinite(margins.gain_margin):
             figures[f"{name}_gm_db"] = margins.gain_margin
         closed.append(margins)
+    return closed
+
+
+def loop(data, path=""):
+    figures = {}
+    closed = margins_of(data, LOOPS, path, figures)
     if not closed:
         raise MeasureError("no loop crosses 0 dB")
     figures["phase_margin_deg"] = min(margins.phase_margin for margins in closed)
+    # the bench reads them only at zero and sourcing loads, the loads of
+    # their row; a row that asks for the figure where it is missing fails
+    if not any(f"{name}_db" in data for name in ENHANCEMENT):
+        return figures
+    closed = margins_of(data, ENHANCEMENT, path, figures)
+    if not closed:
+        raise MeasureError("neither enhancement loop crosses 0 dB")
+    figures["enhancement_pm_deg"] = min(margins.phase_margin for margins in closed)
     return figures
 
 
@@ -189,7 +206,7 @@ def parse(argv):
     kind = kinds.add_parser("igamma", help="load current at the comparator's trips")
     kind.add_argument("file", nargs="?")
 
-    kind = kinds.add_parser("loop", help="phase margin of the outer, x and mn loops")
+    kind = kinds.add_parser("loop", help="phase margin of the outer, x and mn loops, and of the enhancement loops")
     kind.add_argument("file", nargs="?")
     return parser.parse_args(argv)
 

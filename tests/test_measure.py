@@ -639,9 +639,60 @@ def test_loop_figures_take_the_smaller_margin_of_closed_loops():
         data = {"frequency": frequency,
                 "outer_db": first, "outer_ph": ph_wide if first is db_wide else ph_narrow,
                 "x_db": second, "x_ph": ph_narrow if second is db_narrow else ph_wide,
-                "mn_db": db_open, "mn_ph": ph_open}
+                "mn_db": db_open, "mn_ph": ph_open,
+                "ep_source_db": db_open, "ep_source_ph": ph_open,
+                "ep_sink_db": db_wide, "ep_sink_ph": ph_wide}
         figures = cli.loop(data)
         narrow = waves.loop_margins(frequency, db_narrow, ph_narrow).phase_margin
         assert figures["phase_margin_deg"] == pytest.approx(narrow)
         assert figures["mn_closed"] == 0
         assert "mn_pm_deg" not in figures
+
+
+def test_enhancement_margin_is_kept_apart_from_the_linear_loops():
+    frequency, db_wide, ph_wide = two_pole_loop(1000.0, 1e3, 2e6)
+    _, db_narrow, ph_narrow = two_pole_loop(1000.0, 1e3, 0.5e6)
+    wide = waves.loop_margins(frequency, db_wide, ph_wide).phase_margin
+    narrow = waves.loop_margins(frequency, db_narrow, ph_narrow).phase_margin
+    for source, sink in (((db_wide, ph_wide), (db_narrow, ph_narrow)),
+                         ((db_narrow, ph_narrow), (db_wide, ph_wide))):
+        data = {"frequency": frequency,
+                "outer_db": db_wide, "outer_ph": ph_wide,
+                "x_db": db_wide, "x_ph": ph_wide,
+                "mn_db": db_wide, "mn_ph": ph_wide,
+                "ep_source_db": source[0], "ep_source_ph": source[1],
+                "ep_sink_db": sink[0], "ep_sink_ph": sink[1]}
+        figures = cli.loop(data)
+        assert figures["phase_margin_deg"] == pytest.approx(wide)
+        assert figures["enhancement_pm_deg"] == pytest.approx(narrow)
+
+
+def test_loop_without_the_enhancement_readings_gives_no_enhancement_figure():
+    # sinking loads: the bench does not read the enhancement loops there
+    frequency, db, phase = two_pole_loop(1000.0, 1e3, 2e6)
+    data = {"frequency": frequency, "outer_db": db, "outer_ph": phase,
+            "x_db": db, "x_ph": phase, "mn_db": db, "mn_ph": phase}
+    figures = cli.loop(data)
+    assert "enhancement_pm_deg" not in figures
+    assert figures["phase_margin_deg"] == pytest.approx(
+        waves.loop_margins(frequency, db, phase).phase_margin)
+
+
+def test_loop_with_one_enhancement_reading_missing_fails():
+    frequency, db, phase = two_pole_loop(1000.0, 1e3, 2e6)
+    data = {"frequency": frequency, "outer_db": db, "outer_ph": phase,
+            "x_db": db, "x_ph": phase, "mn_db": db, "mn_ph": phase,
+            "ep_source_db": db, "ep_source_ph": phase}
+    with pytest.raises(waves.MeasureError):
+        cli.loop(data)
+
+
+def test_enhancement_loops_both_open_fail():
+    frequency, db, phase = two_pole_loop(1000.0, 1e3, 2e6)
+    _, db_open, ph_open = two_pole_loop(0.1, 1e3, 1e6)
+    data = {"frequency": frequency, "outer_db": db, "outer_ph": phase,
+            "x_db": db, "x_ph": phase, "mn_db": db, "mn_ph": phase,
+            "ep_source_db": db_open, "ep_source_ph": ph_open,
+            "ep_sink_db": db_open, "ep_sink_ph": ph_open}
+    with pytest.raises(waves.MeasureError):
+        cli.loop(data)
