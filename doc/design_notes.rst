@@ -475,3 +475,59 @@ Raising ngspice's operating-point iteration limits (itl1 500, itl6 200) on
 the loop bench, to avoid the transient fallback, made six of fifteen runs
 fail outright at tt, slow_cold and fast_hot. The limits were left at their
 defaults, and the bench uses node sets near each load's solution instead.
+
+Operating point of the loop bench
+---------------------------------
+
+The loop bench's operating point came through ngspice's transient
+fallback in 8 of its 24 runs (clean-clone run of the previous release).
+At 15 mA and slow_cold that state had not settled: MN's gate sat at
+0.17 V, where its only current, the 0.25 uA standing source, needs about
+25 us to charge its 10 pF, so MN read 1.5 nA instead of 24.5 uA. Node sets
+at that run's exact solution still fell back. With ``option rshunt=1e12``
+(1e12 ohm from every node to ground, at most 2 pA) Newton converged from
+those node sets and moved MN's gate to 0.63 V. The bench now takes its node
+sets from ``benches/loop_nodesets.sp``, which ``tools/loop_nodesets.py``
+writes from the bench's own operating points at each of its eight loads as
+a quadratic in vdd through the three corners, and refuses a run that fell
+back. All 24 runs converge directly (``make loop-nodesets``, schematic),
+and every phase margin of the linear loops is unchanged to 0.1 degree
+except where the fallback state had been wrong.
+
+Enhancement path's own loop
+---------------------------
+
+Review item T2 asks for the path's loop with its detector held in
+conduction. The loop bench breaks it at the gate of each auxiliary device,
+moves the detector's reference by 25 mV so that VOUT sits at the window's
+edge, and holds the gate at dc (1 GH to a voltage copied from a bench copy
+of the device that carries 1 mA) while the linear loops stay closed. For
+the source side the load grows by that 1 mA, as in a step that MP has not
+yet followed; for the sink side MP still sources 1 mA more than the load,
+as after a release. A sink-side reading in which the load fell by 1 mA
+instead did not converge at zero load and slow_cold, nor did either side
+with 2 mA at zero load at tt and slow_cold; at fast_hot 2 mA gave 9.3
+degrees against 21.6 with 1 mA.
+
+At 2 and 15 mA the path keeps 58 to 104 degrees. At zero load it keeps
+11.0, 15.9 and 21.6 degrees on the source side at slow_cold, tt and
+fast_hot, and 27.5 to 32.1 degrees on the sink side (loop bench,
+schematic, ``make loop-nodesets``). At tt and zero load the source loop
+peaks at 22 dB near 3 MHz and crosses at 32 MHz with -160 degrees. MP
+idles at 0.1 mA there, so the output's own conductance, g_m of MP times
+the X loop's gain, is about 10 mS up to 10 MHz and falls above it; the
+path's integrating gate and the 100 pF then act as a double integrator.
+With K at the 5e6 S/s that review item T1 asks for, such a loop crosses
+near (K/C)^0.5/(2 pi) = 36 MHz, so T1's K and 45 degrees at zero load need
+an output conductance near 25 mS at 36 MHz, or a proportional term in
+the path itself.
+
+Attempt: the slope path as a proportional term. The common-gate device of
+the slope path carried 5 uA, so its input pole on 20 pF sat near 0.8 MHz
+and it gave a flat 0.1 mS into the auxiliary gate, no lead. With 5 pF and
+40 uA (the return source raised to match) the source side at zero load and
+slow_cold rose from 11.0 to 15.5 degrees, the X loop fell from 48.3 to
+45.6 degrees at 2 mA (slow_cold) and to 41.7 at tt, and the tt run at zero
+load fell back to the transient operating point. It was not kept. The
+enhancement_margin row stays pending; the same loop is the likely source
+of the ringing above 30 MHz that step_ringing reads on the load edges.

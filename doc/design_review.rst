@@ -161,12 +161,16 @@ figure.
      - medium
      - every corner. The operating points of the loop, comparator and
        igamma benches converge only through ngspice's transient fallback.
-     - Node sets in the comparator, igamma and output benches, and in the
-       loop bench near each load's solution. The loop bench prints the bias current and the
-       currents of MP, MS, MN and the auxiliary devices at its operating
-       point.
-     - comparator and igamma logs carry no fallback note; the loop bench's
-       logs still carry it at some loads and corners (pending).
+     - Node sets in the comparator, igamma and output benches. The loop
+       bench takes its node sets from ``benches/loop_nodesets.sp``, which
+       ``make loop-nodesets`` (``tools/loop_nodesets.py``) writes from the
+       bench's own operating points at the three corners and eight loads,
+       and a 1e12 ohm shunt on every node lets Newton settle MN's gate,
+       which hangs on 0.25 uA. The loop bench prints the bias current and
+       the currents of MP, MS, MN and the auxiliary devices at its
+       operating point.
+     - comparator, igamma and loop logs carry no fallback note (24 loop
+       runs of ``make loop-nodesets``, schematic).
    * - L5
      - medium
      - crossing corners. No configuration, command or record of the runs
@@ -200,8 +204,11 @@ figure.
        reopens R8.
      - The path drives auxiliary devices of its own, and the auxiliary
        source has a 1:20 replica into the cascode of MP's replica.
-     - the loop bench does not yet read the path's own loop with its
-       detector held in conduction (pending).
+     - loop at 0, 2 and 15 mA, every corner (``enhancement_margin``,
+       pending): each side's loop is read with the detector's reference
+       moved by the window and the auxiliary gate held at dc where the
+       device carries 1 mA; at zero load the source side keeps 11 to 22
+       degrees.
    * - T3
      - high
      - release from 15 mA, and cycles whose inductor valley reaches zero.
