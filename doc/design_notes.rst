@@ -491,8 +491,9 @@ sets from ``benches/loop_nodesets.sp``, which ``tools/loop_nodesets.py``
 writes from the bench's own operating points at each of its eight loads as
 a quadratic in vdd through the three corners, and refuses a run that fell
 back. All 24 runs converge directly (``make loop-nodesets``, schematic),
-and every phase margin of the linear loops is unchanged to 0.1 degree
-except where the fallback state had been wrong.
+and every phase margin of the linear loops is as in the earlier run to
+0.1 degree, except the X loop at 15 mA and slow_cold, where the fallback
+state had been wrong: 55.6 degrees against 55.2.
 
 Enhancement path's own loop
 ---------------------------
