@@ -107,6 +107,11 @@ each configuration in `signoff/`:
 `.ci/run` installs what these need and runs `make gmid layout test signoff`;
 the signoff target builds the core's GDS first.
 
+The loop bench starts its operating point from node sets that
+`make loop-nodesets` writes into `benches/loop_nodesets.sp` from the
+bench's own runs at tt, slow_cold and fast_hot; run it again after a change
+to the bias, the divider, the amplifier or the power stage.
+
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
 The plot is from the schematic at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady`. The linear current is the replica current in R_m times 20.
@@ -195,6 +200,7 @@ when the run could not start or its report can't be read.
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
 | `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
+| `tools/loop_nodesets.py` | the loop bench's node sets, `benches/loop_nodesets.sp` (`make loop-nodesets`) |
 | `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
 | `tests/faults/` | patches that plant deliberate faults for signoff's fault check |
 | `doc/` | design review, design notes, crossing corners, plots |
