@@ -161,7 +161,7 @@ if iload ge 0
 * source side: vout a window under the reference
 alter vwin dc = 0.025
 alter iep dc = $&iaux
-alter rha = 1
+alter rha = 100
 op
 let ep_source_ma = 1e3*@n.xamp.xma.nsg13_hv_pmos[ids]
 let ep_source_ag_v = v(ag)
@@ -188,7 +188,7 @@ alter rha = 1e15
 * sink side: vout a window over the reference
 alter vwin dc = -0.025
 alter iep dc = 0
-alter rhb = 1
+alter rhb = 100
 op
 let ep_sink_ma = 1e3*@n.xamp.xmb.nsg13_hv_nmos[ids]
 let ep_sink_bg_v = v(bg)

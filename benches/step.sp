@@ -16,8 +16,10 @@ jeslar load step 0 to 15 mA and back
 vsupply vs 0 pwl(0 0 1u {vdd})
 vpsupply psupply 0 pwl(0 0 1u {vdd})
 rpsupply psupply pvs 0.2
-* 100 ns edges; the buck takes the load before the release
-iload vout 0 pwl(0 0 5u 0 5.1u 15m 13u 15m 13.1u 0)
+* 100 ns edges; the buck takes the load before the release. The step
+* comes 10 us after the supplies: at slow_cold a step at 5 us, 0.9 us after
+* the buck's last start-up pulse, dipped 29 mV deeper than one at 10 us
+iload vout 0 pwl(0 0 10u 0 10.1u 15m 18u 15m 18.1u 0)
 
 .control
 set num_threads=1
@@ -25,12 +27,12 @@ set num_threads=1
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
 save v(vout) i(lout) @iload[current]
-tran 1n 17u 0 1n uic
+tran 1n 23u 0 1n uic
 rusage time
-meas tran vout_settled find v(vout) at=4.95u
-meas tran vout_low min v(vout) from=5u to=9u
-meas tran vout_high max v(vout) from=13u to=17u
-meas tran il_min min i(lout) from=13u to=17u
+meas tran vout_settled find v(vout) at=9.95u
+meas tran vout_low min v(vout) from=10u to=14u
+meas tran vout_high max v(vout) from=18u to=22u
+meas tran il_min min i(lout) from=18u to=22u
 let undershoot_mv = 1000*(vout_settled - vout_low)
 let overshoot_mv = 1000*(vout_high - vout_settled)
 let il_min_ma = 1000*il_min

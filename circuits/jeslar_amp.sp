@@ -120,8 +120,8 @@ xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 * and 18 mV at slow_cold
 xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
 xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
-* clamp holds ad where the auxiliary source idles, 28 uA at tt and 8 to
-* 51 uA over the corners on the output bench; its wells are
+* clamp holds ad where the auxiliary source idles, 29 uA at tt and 6 to
+* 70 uA over the corners on the output bench; its wells are
 * tied to their sources, because the stack must fit under 1.6 V at slow_cold
 xqi qi nb GND GND sg13_hv_nmos w=2.25u l=2u ng=1
 xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
@@ -135,6 +135,18 @@ xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
 * returns the common-gate device's 5 uA to ad, so the clamp's balance and
 * the auxiliary source's idle do not follow the bias current
 xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
+* fast slope path: a second common-gate device at 80 uA, whose input pole
+* on 2 pF sits near 100 MHz, so the auxiliary gate follows about half of a
+* vout change up to the path's own crossover and the path's loop gets the
+* zero that its integrating gate lacks; without it that loop kept 11 to 22
+* degrees at zero load, with it 45 to 59 (loop bench, review item T2)
+xsb AD vt sb GND sg13_hv_nmos w=30u l=0.45u ng=3
+* eight bias units, 5 % wider, since sb sits lower than the bias diode; at
+* 72 um the net current into ad left the auxiliary source 3.6 uA at slow_cold
+xsbs sb nb GND GND sg13_hv_nmos w=76u l=2u ng=16
+xcsb VOUT sb cap_cmim w=36.5e-6 l=36.5e-6
+* returns the 80 uA to ad
+xsbp AD IB VIN VIN sg13_hv_pmos w=80u l=2u ng=16
 * auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
 * most of a 15 mA step; the replica joins mr's drain under the cascode
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
@@ -151,4 +163,9 @@ xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
 xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
 * auxiliary sink, sized for the 13 mA hand-over after a release
 xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
+* 0.25 pF from vout onto the sink's gate gives the sink side's loop its
+* proportional term: 56 to 59 degrees at zero load against 21 to 27 without
+* it (loop bench); 0.5 pF gave 100 degrees but 4 mV more release overshoot
+* at slow_cold (step bench)
+xcpb VOUT BD cap_cmim w=12.9e-6 l=12.9e-6
 .ends

@@ -523,12 +523,54 @@ near (K/C)^0.5/(2 pi) = 36 MHz, so T1's K and 45 degrees at zero load need
 an output conductance near 25 mS at 36 MHz, or a proportional term in
 the path itself.
 
-Attempt: the slope path as a proportional term. The common-gate device of
-the slope path carried 5 uA, so its input pole on 20 pF sat near 0.8 MHz
-and it gave a flat 0.1 mS into the auxiliary gate, no lead. With 5 pF and
-40 uA (the return source raised to match) the source side at zero load and
-slow_cold rose from 11.0 to 15.5 degrees, the X loop fell from 48.3 to
-45.6 degrees at 2 mA (slow_cold) and to 41.7 at tt, and the tt run at zero
-load fell back to the transient operating point. It was not kept. The
-enhancement_margin row stays pending; the same loop is the likely source
-of the ringing above 30 MHz that step_ringing reads on the load edges.
+The candidates below were read on the loop bench (``signoff sim
+signoff/jeslar.toml loop`` at 0, 2 and 15 mA), the output bench and the
+step bench with the step after start-up (next entry), schematic.
+
+Attempt 1, the slope path as a proportional term. The common-gate device
+of the slope path carried 5 uA, so its input pole on 20 pF sat near
+0.8 MHz and it gave a flat 0.1 mS into the auxiliary gate, no lead. With
+5 pF and 40 uA (the return source raised to match) the source side at
+zero load and slow_cold rose from 11.0 to 15.5 degrees, and the X loop
+fell from 48.3 to 45.6 degrees at 2 mA and slow_cold. Not kept.
+
+Attempt 2, capacitors from VOUT straight onto the auxiliary gates (4 pF
+onto the source's, 2 pF onto the sink's). Both loops kept 80 to 154
+degrees everywhere, but the output bench's undershoot rose from 89.1 to
+124.5 mV at slow_cold and its overshoot from 64.2 to 95.3 mV: the added
+capacitance on the source's gate divides the charge that the slow slope
+path pulls out of it, so the source turns on later. With 1 pF and 0.5 pF
+the source side kept 43.7 to 48.1 degrees at zero load and the whole-
+circuit undershoot at slow_cold still rose by 5 mV. Not kept for the source
+side.
+
+A fast PMOS common-gate path onto the sink's gate (2 pF, 80 uA), the
+sink side's mirror of the kept source path below, raised the output bench's
+overshoot at slow_cold from 63 to 94 mV. Not kept.
+
+Kept: a second, fast common-gate path onto the source's gate (2 pF, 80 uA,
+an input pole near 100 MHz), beside the slow one, which keeps its large
+kick on a fast edge; and 0.25 pF from VOUT onto the sink's gate. The loops
+keep 45.1 to 59.3 degrees at zero load (source side, slow_cold to fast_hot)
+and 56.1 to 58.6 (sink side), and 91.7 degrees or more from 0.5 to 15 mA
+(``make loop-nodesets``, schematic). On the step bench the undershoot is
+88.1, 82.0 and 78.8 mV at slow_cold, tt and fast_hot (88.7, 83.6 and 80.1
+before), the ringing above 30 MHz 29.8, 34.0 and 28.8 mV (47.1, 42.4 and
+35.0), and the overshoot 79.3, 79.2 and 69.8 mV (75.6, 77.9 and 68.6),
+since the sink's gate now carries 0.25 pF more. With 0.5 pF the sink side
+kept 100 degrees but the overshoot at slow_cold was 83.1 mV. The release
+ringing at slow_cold rose from 59.1 to 72.3 mV. The 80 uA raise the
+quiescent current at tt from 695 to 774 uA, under the 800 uA row (idle
+bench). The X loop at 2 mA keeps 42.5 to 45.7 degrees, from 41.7 to 48.3.
+
+Step bench during start-up
+--------------------------
+
+The step bench stepped the load 5 us after the supplies. At slow_cold the
+start-up was barely over then: the buck's last start-up pulse ended near
+4.1 us and VOUT was within 0.3 mV of its final value from 4.5 us, yet the
+undershoot read 118.1 mV at a step at 5 us against 88.7 mV at a step at
+10 us (step bench, slow_cold, schematic, before the fast slope path), so
+the output stage had not settled; which of its slow nodes carried the
+difference was not traced. The step now comes at 10 us and the release at
+18 us; the run is 6 us longer.

@@ -203,12 +203,15 @@ figure.
      - 2 and 15 mA. A path that couples VOUT onto X with a gain of 33
        reopens R8.
      - The path drives auxiliary devices of its own, and the auxiliary
-       source has a 1:20 replica into the cascode of MP's replica.
-     - loop at 0, 2 and 15 mA, every corner (``enhancement_margin``,
-       pending): each side's loop is read with the detector's reference
-       moved by the window and the auxiliary gate held at dc where the
-       device carries 1 mA; at zero load the source side keeps 11 to 22
-       degrees.
+       source has a 1:20 replica into the cascode of MP's replica. Each
+       auxiliary gate takes a proportional term from VOUT besides the
+       detector's integrating current.
+     - loop at 0, 2 and 15 mA, every corner (``enhancement_margin``):
+       each side's loop is read with the detector's reference moved by the
+       window and the auxiliary gate held at dc where the device carries
+       1 mA. The integrating gate alone left 11 to 22 degrees at zero load;
+       a fast common-gate path onto the source's gate and 0.25 pF onto the
+       sink's give 45.1 degrees or more.
    * - T3
      - high
      - release from 15 mA, and cycles whose inductor valley reaches zero.

@@ -23,9 +23,10 @@ import sys
 CORNERS = {"slow_cold": 1.6, "tt": 1.7, "fast_hot": 1.8}
 LOADS = [-0.0145, -0.005, -0.001, 0.0, 0.0005, 0.002, 0.0035, 0.015]
 TARGET = pathlib.Path("benches/loop_nodesets.sp")
-# supplies, fixed sources and the inner nodes of resistors and capacitors
-# need no node set
-SKIP = re.compile(r"^(vs|vin|vref0|vref)$|\.dt$|\.\d+$|#|^@|^xnet\.")
+# supplies, fixed sources, the resistors' thermal nodes and the divider need
+# no node set; the capacitors' inner nodes (55 mohm from their plus
+# terminal) get one, since Newton starts them at 0 V otherwise
+SKIP = re.compile(r"^(vs|vin|vref0|vref)$|\.dt$|#|^@|^xnet\.")
 
 
 def read_nodes(path):
