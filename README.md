@@ -16,6 +16,9 @@ holds the loop margins. A transient-enhancement path compares VOUT with
 VREF and, once VOUT leaves a window of about 25 mV, drives an auxiliary
 source and an auxiliary sink of its own; the auxiliary source has its own
 1:20 replica into R_m, so the comparator sees the whole linear current.
+Each auxiliary gate also follows VOUT directly (a fast common-gate path
+onto the source's gate, 0.25 pF onto the sink's), which damps the path's
+own loops.
 While the zero-current latch holds both power switches off, LX is damped to
 VOUT through a PMOS switch and 3 kohm.
 
