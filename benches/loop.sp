@@ -36,7 +36,10 @@ vwin refw vref dc 0
 * (open above 1 Hz) and a switch resistor, open (1e15 ohm) except while its
 * own path is read, to the gate voltage at which a bench copy of the
 * auxiliary device, its drain servoed to vout, carries iaux; the copies run
-* from a copy of vin, so they load neither vin nor vout
+* from a copy of vin, so they load neither vin nor vout. The servo's gain is
+* 10 about 0.8 V, so a copy's drain sits within about 30 mV of vout; with a
+* gain of 100 about 0 V the operating point at slow_hot and 1 mA sinking
+* did not converge
 .param iaux=1m
 .csparam iaux={iaux}
 .csparam iload={iload}
@@ -46,13 +49,15 @@ rha ha hb 1e15
 eha hb 0 ga 0 1
 xra ra ga vinr vinr sg13_hv_pmos w=800u l=0.45u ng=40
 ira ra 0 {iaux}
-era ga 0 ra vout 100
+era ga ga0 ra vout 10
+vga0 ga0 0 0.8
 lhb bd hc 1e9
 rhb hc hd 1e15
 ehb hd 0 gb 0 1
 xrb rb gb 0 0 sg13_hv_nmos w=400u l=0.45u ng=20
 irb vinr rb {iaux}
-erb gb 0 rb vout 100
+erb gb gb0 rb vout 10
+vgb0 gb0 0 0.8
 
 * idle power stage and the inductor path
 * damper gate low, as while the zero-current latch holds both switches off

@@ -244,6 +244,29 @@ phase_margin row; at 1/70 the two are 31.5 mV and 45.3 degrees. A
 path is not its cause. The 1/60 load is kept, since phase_margin is judged
 at the sign-off corners in CI, and the ripple at slow_hot is listed as a
 crossing miss in ``signoff/pending``.
+
+The run after the enhancement path's loops were damped (``make
+crossings``, report written 2026-12-23 04:59 UTC, schematic with the
+extracted core) holds ``phase_margin`` and ``enhancement_margin`` (46.5
+degrees or more) at every crossing, and every loop run reaches its
+operating point directly. Its first run had two loop runs at slow_hot and
+1 and 5 mA sinking that did not converge at all, because of the bench's
+gain-100 servos on the copies of the auxiliary devices; with a gain of 10
+about 0.8 V they converge. It misses ``loop_sourcing`` (41.1 degrees at
+2 mA, fast_wcs), ``loop_sinking`` (21.7 degrees at 5 mA sinking,
+fast_wcs), ``undershoot`` (101.9 mV, slow_hot), ``overshoot`` (85.9 mV,
+slow_hot), ``step_ringing`` (33.3 mV) and ``release_ringing`` (71.5 mV),
+pending at the sign-off corners too; ``ripple`` at slow_hot in the 3 mA
+band (34.8 mV), as before; and ``aux_source_idle`` at slow_bcs, 4.6 uA
+against 5 uA. The last comes from the fast slope path's 80 uA pair, whose
+net current into the auxiliary gate sets the idle: the sink 2.6 % wider
+(78 um) gives 6.4 uA at slow_bcs but 94 uA at fast_hot, and 80 um gives
+129 uA there (output bench), near the pass device's own idle, where MP
+was seen to cut off and MN to sink the difference. The 76 um sink is kept
+and the miss is listed in ``signoff/pending``; the igamma runs (10 samples,
+both ranges, three corners) keep MN's standing current at 20.3 to
+48.9 uA with it.
+
 Implant gaps between PMOS PCells
 --------------------------------
 
