@@ -49,39 +49,40 @@ that is not met is listed with its reason and best figure in
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| vout_low | min 1.067 | V | 1.086 | 1.084 | 1.085 | met | schematic, jeslar_cmp_core extracted |
-| vout_high | max 1.133 | V | 1.111 | 1.112 | 1.109 | met | schematic, jeslar_cmp_core extracted |
-| undershoot | max 60 | mV | 81.83 | 118.1 | 79.08 | pending | schematic, jeslar_cmp_core extracted |
-| overshoot | max 60 | mV | 77.85 | 76.23 | 68.6 | pending | schematic, jeslar_cmp_core extracted |
-| ripple | max 30 | mV | 23.62 | 24.84 | 23.41 | met | schematic, jeslar_cmp_core extracted |
+| vout_low | min 1.067 | V | 1.085 | 1.084 | 1.085 | met | schematic, jeslar_cmp_core extracted |
+| vout_high | max 1.133 | V | 1.111 | 1.111 | 1.109 | met | schematic, jeslar_cmp_core extracted |
+| undershoot | max 60 | mV | 81.99 | 88.07 | 78.81 | pending | schematic, jeslar_cmp_core extracted |
+| overshoot | max 60 | mV | 79.18 | 79.25 | 69.76 | pending | schematic, jeslar_cmp_core extracted |
+| ripple | max 30 | mV | 23.6 | 24.85 | 23.74 | met | schematic, jeslar_cmp_core extracted |
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
-| igamma | 1.4 to 2.6 | mA | 1.924 | 1.783 | 2.233 | met | schematic, jeslar_cmp_core extracted |
-| phase_margin | min 45 | deg | 51.67 | 55.21 | 47.71 | met | schematic |
-| quiescent | max 800 | uA | 695.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| efficiency | min 70 | % | 73.21 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
-| fsw_low_range | 0.7 to 1.5 | MHz | 0.7412 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
-| fsw_high_range | 2 to 4.5 | MHz | 2.223 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 2.074 | 1.8 | 2.278 | met | schematic, jeslar_cmp_core extracted |
+| phase_margin | min 45 | deg | 51.26 | 53.57 | 48.36 | met | schematic |
+| quiescent | max 800 | uA | 774.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| efficiency | min 70 | % | 72.74 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_low_range | 0.7 to 1.5 | MHz | 0.7413 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_high_range | 2 to 4.5 | MHz | 2.225 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
-| startup | max 10 | us | 0.02868 | 0.08595 | -0 | met | schematic, jeslar_cmp_core extracted |
+| startup | max 10 | us | 0.02832 | 0.0847 | -0 | met | schematic, jeslar_cmp_core extracted |
 | model_fsw | max 15 | % | no value | no value | no value | pending | none |
 | dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
-| loop_sourcing | min 45 | deg | 43.79 | 48.23 | 41.7 | pending | schematic |
-| loop_sinking | min 45 | deg | 25.93 | 27.19 | 25.1 | pending | schematic |
+| loop_sourcing | min 45 | deg | 43.31 | 45.12 | 42.51 | pending | schematic |
+| loop_sinking | min 45 | deg | 25.46 | 26.41 | 24.63 | pending | schematic |
+| enhancement_margin | min 45 | deg | 50.71 | 45.31 | 58.39 | met | schematic |
 | mn_standing | 20 to 50 | uA | 26.66 | 20.29 | 48.92 | met | schematic, jeslar_cmp_core extracted |
-| idle_after_release | max 200 | uA | 9.84e-05 | 1.4e-06 | 0.02217 | met | schematic, jeslar_cmp_core extracted |
-| release_reverse_current | min -1 | mA | -0.02808 | -0.1256 | 2.18e-05 | met | schematic, jeslar_cmp_core extracted |
+| idle_after_release | max 200 | uA | 9.844e-05 | 1.399e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
+| release_reverse_current | min -1 | mA | -0.03738 | -0.1367 | 2.173e-05 | met | schematic, jeslar_cmp_core extracted |
 | zcd_reverse_current | min -0.5 | mA | 0.3078 | 0.1406 | 0.4755 | met | schematic |
-| aux_source_idle | 5 to 150 | uA | 28.42 | 8.36 | 51.06 | met | schematic |
-| aux_sink_idle | 3 to 80 | uA | 23.22 | 5.458 | 40.2 | met | schematic |
-| step_ringing | max 10 | mV | 42.24 | 47.94 | 33.78 | pending | schematic, jeslar_cmp_core extracted |
-| release_ringing | max 10 | mV | 47.17 | 59.14 | 9.971 | pending | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion | max 15 | mV | 13.79 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_slow_cold | max 15 | mV | n/a | 14.57 | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.08 | met | schematic, jeslar_cmp_core extracted |
+| aux_source_idle | 5 to 150 | uA | 29.33 | 5.935 | 69.7 | met | schematic |
+| aux_sink_idle | 3 to 80 | uA | 23.22 | 5.457 | 40.2 | met | schematic |
+| step_ringing | max 10 | mV | 33.97 | 29.78 | 28.81 | pending | schematic, jeslar_cmp_core extracted |
+| release_ringing | max 10 | mV | 49.47 | 72.35 | 9.407 | pending | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion | max 15 | mV | 14.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_slow_cold | max 15 | mV | n/a | 14.82 | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.7 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 02:51 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 05:35 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -91,7 +92,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 02:53 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 05:37 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -156,7 +157,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 02:53 UTC:
+in the clean-clone run whose report was written 2026-12-23 05:37 UTC:
 
 | check | result |
 |---|---|
@@ -232,17 +233,17 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 765.02 |
-| step | 3 | 3 | 177.62 |
-| steady | 10 | 10 | 1133.34 |
-| igamma | 60 | 60 | 2246.15 |
-| comparator | 90 | 90 | 646.22 |
-| loop | 24 | 24 | 261.84 |
-| output | 3 | 3 | 22.65 |
-| idle | 7 | 7 | 450.24 |
-| startup | 6 | 6 | 752.40 |
-| driver | 33 | 33 | 281.84 |
-| total | | | 6737.31 |
+| regulation | 6 | 6 | 984.96 |
+| step | 3 | 3 | 256.52 |
+| steady | 10 | 10 | 1382.48 |
+| igamma | 60 | 60 | 2402.91 |
+| comparator | 90 | 90 | 718.60 |
+| loop | 24 | 24 | 10.45 |
+| output | 3 | 3 | 23.41 |
+| idle | 7 | 7 | 486.72 |
+| startup | 6 | 6 | 843.72 |
+| driver | 33 | 33 | 319.11 |
+| total | | | 7428.85 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -253,12 +254,12 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 641.72 |
-| total | | | 641.72 |
+| comparator | 90 | 90 | 830.72 |
+| total | | | 830.72 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7379 s (123 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took about 18 minutes of wall time
-on 8 cores in a clean clone (report written 2026-12-23 02:53 UTC).
+Together the two configurations took 8260 s (138 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took about 20 minutes of wall time
+on 8 cores in a clean clone (reports written 2026-12-23 05:35 and 05:37 UTC).
