@@ -31,10 +31,18 @@ xrnet vref vout sense vrefa vrefc vfb GND jeslar_rnet
 
 * sense current into r_m
 * a 0.05 mV/ns triangle up to 0.25 V and back ends at 10.4 us, then ramps cross
-* each trip at the operating slopes, 0.5 mV/ns up and 0.15 mV/ns down
+* each trip at the operating slopes, 0.5 mV/ns up (the inductor's 10 mA/us
+* while mp is off, times r_m/20) and 0.15 mV/ns down (its 3 mA/us while mp is
+* on); the model's bench sets slope_up and slope_down for its corner
+.param slope_up=0.5e6 slope_down=0.15e6
+.param t_up_end={10.7u+0.16/slope_up}
+.param t_down_start={t_up_end+0.38u}
+.param t_down_end={t_down_start+0.13/slope_down}
 isense GND sense pwl(0 0 0.2u 0 5.2u {0.25/rm} 10.2u 0 10.4u 0
-+ 10.5u {0.05/rm} 10.7u {0.05/rm} 11.02u {0.21/rm} 11.1u {0.21/rm}
-+ 11.2u {0.13/rm} 11.4u {0.13/rm} 12.2667u 0 12.4u 0)
++ 10.5u {0.05/rm} 10.7u {0.05/rm} {t_up_end} {0.21/rm} {t_up_end+0.08u} {0.21/rm}
++ {t_up_end+0.18u} {0.13/rm} {t_down_start} {0.13/rm} {t_down_end} 0 {t_down_end+0.1333u} 0)
+.csparam t_end={t_down_end+0.1333u}
+.csparam t_down_from={t_up_end+0.03u}
 
 xcore vin_cmp GND sense vrefc range icmp outp outn jeslar_cmp_core
 * wire from the core's outputs to the second pair
@@ -58,7 +66,7 @@ cload cmp GND 30f
 .control
 set num_threads=1
 option numdgt=12
-tran 0.5n 12.4u 0 2n
+tran 0.5n $&t_end 0 2n
 rusage time
 
 let inp = v(sense)
@@ -97,8 +105,8 @@ meas tran trip_down find diff at=$&t_trip_down
 * delays from the ramps
 meas tran t_in_up when diff=$&trip_up rise=1 from=$&split
 meas tran t_out_up when cmp=$&level rise=1 from=$&split
-meas tran t_in_down when diff=$&trip_down fall=1 from=11.05u
-meas tran t_out_down when cmp=$&level fall=1 from=11.05u
+meas tran t_in_down when diff=$&trip_down fall=1 from=$&t_down_from
+meas tran t_out_down when cmp=$&level fall=1 from=$&t_down_from
 if t_in_up < 0 | t_out_up < 0 | t_in_down < 0 | t_out_down < 0
   echo "error: a ramp edge or its output edge is missing"
   quit 1

@@ -1,5 +1,8 @@
 jeslar steady state at 15 mA
 .param vdd=1.7 range=0 iload=15m
+* the model's bench stops its 1 mA band's run earlier
+.param tstop=22u
+.csparam tstop={tstop}
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
@@ -25,7 +28,7 @@ set num_threads=1
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
 save v(vout) v(lx) i(lout) v(vin) i(vsupply) v(pvs) i(vpsupply) v(xdut.sense)
-tran 1n 22u 0 1n uic
+tran 1n $&tstop 0 1n uic
 rusage time
 let vout = v(vout)
 let lx = v(lx)

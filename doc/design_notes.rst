@@ -597,3 +597,47 @@ undershoot read 118.1 mV at a step at 5 us against 88.7 mV at a step at
 the output stage had not settled; which of its slow nodes carried the
 difference was not traced. The step now comes at 10 us and the release at
 18 us; the run is 6 us longer.
+
+Operating points of the model's mismatch samples
+------------------------------------------------
+
+The model's linear bench reached its operating point at 2 mA by gmin and
+source stepping at tt, slow_cold and fast_hot, but two of the eight
+mismatch samples of the I_gamma spread (seeds 13 and 17 at tt) fell back to
+ngspice's transient operating point, with or without node sets taken from
+the nominal solution, and with more gmin and source steps. At zero load
+every sample converged directly. The bench now reaches its load by a dc
+sweep from zero in eight steps, each starting from the one before, and
+reads the sense path's currents at the last step; all eight samples then
+converge (0.6 to 0.8 s each). The ac and noise runs still take their own
+operating point at 2 mA, which converges at the three corners.
+
+Output admittance of the linear regulator
+-----------------------------------------
+
+The plan gives the outer loop as G_0 + K/s on the output capacitance. The
+linear bench's Z(jw) at 2 mA (tt, schematic) does not have that form below
+1 MHz: its phase runs from −105 degrees at 10 kHz through 180 degrees near
+250 kHz to +130 degrees at 1 MHz, as from a second integrator in the
+amplifier. Between 1 and 5 MHz, where the first harmonics of the switching
+frequency lie, −Im(Y)·w is close to constant, so K = 0.81·10⁶ S/s with C
+fixed at 101.5 pF from 300 MHz to 1 GHz; the fitted G_0 comes out at
+−16 mS, and the fitted |Z| differs from the bench's by up to 27 % in that
+band. The plan's K of 3.5·10⁶ S/s is not reached at 2 mA. The first-order
+ripple (S_on + S_off)/K is 16.0 mV against 23.6 mV on the transistors, so
+the model takes its ripple from the bench's own Z(jw), interpolated at
+each harmonic, which gives 23.7 mV (model bench, tt, 3 mA band). K and
+G_0 stay in the model's printout as the loop's summary.
+
+CPU time of the model bench
+---------------------------
+
+The spread's eight mismatch samples first ran in every 3 mA band run. They
+cost about 70 s of analysis time each time, so they now run at tt alone,
+since mismatch hardly moves with the corner and the other corners give
+I_gamma's process spread. Even so the model bench took 1046 s over its six
+runs (signoff sim, schematic), which brought the estimate for CI to about
+155 CPU-minutes against the 160 allowed. The 1 mA band's whole-circuit run
+now stops at 14 us instead of 22 us: the last five cycles before 12 us gave
+the frequency of those before 22 us within 0.05 % at the three corners
+(steady bench, report 2026-12-23 05:35 UTC).

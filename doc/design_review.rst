@@ -76,9 +76,11 @@ figure.
        comparator delay predicts 12 to 16 % too high a frequency.
      - The comparator bench measures each edge's delay at the operating
        slopes and the driver bench each edge's CMP to LX delay. The model
-       half (delay times the slope that follows) comes with the model.
-     - comparator and driver at every corner; the model is not built yet
-       (``model_fsw`` is pending).
+       widens the band by each edge's delay times the slope that follows
+       it.
+     - model bench in both bands at every corner (``model_fsw``), with the
+       comparator's ramps at the model's own slopes; ``test_model.py``
+       holds each delay to its slope in both orders.
    * - R8
      - high
      - tt, 0 to 15 mA. A fixed damping network at X cannot hold the X loop,

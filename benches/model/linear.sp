@@ -1,0 +1,109 @@
+jeslar linear regulator at a steady linear current: sense, output admittance and noise
+* a block bench of the behavioural model (model/bench.py); the buck is idle
+* and the load is the linear current alone
+.param vdd=1.7 iload=2m
+* full=0 stops after the operating point (the mismatch samples need no more)
+.param full=1
+.csparam full={full}
+.csparam iload={iload}
+.include circuits/jeslar_bias.sp
+.include circuits/jeslar_rnet.sp
+.include circuits/jeslar_amp.sp
+.include circuits/jeslar_power.sp
+
+* supplies and reference; the reference's ac source drives the .noise run
+vsupply vs 0 {vdd}
+rsupply vs vin 0.2
+vref vref0 0 dc 1.1
+rref vref0 vref 50
+
+xbias vin 0 iamp icmp idrv izcd jeslar_bias
+xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
+xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
+xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
+* the comparator core's input gate and the top level's wire loads
+csense sense 0 50f
+cwout vout 0 200f
+
+* idle power stage, damper on, as while the zero-current latch holds both
+* switches off; the inductor path back onto vout
+xpower vin 0 vin 0 0 lx vout jeslar_power
+lout lx lr 130u
+rout lr vout 13.6
+
+* other bias outputs loaded as their blocks load them
+xpc icmp icmp vin vin sg13_hv_pmos w=10u l=2u ng=2
+xpd idrv idrv vin vin sg13_hv_pmos w=10u l=2u ng=2
+xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
+
+* the linear current, and a 1 A ac test current out of vout for Z(jw)
+iload vout 0 dc {iload} ac 0
+itest vout 0 dc 0 ac 1
+
+* node sets near the zero-load solution (as on the output bench)
+.nodeset v(vout)=1.10 v(x)={0.89+2.25*(vdd-1.6)} v(nd)={0.63-1.26*(vdd-1.6)}
+.nodeset v(xamp.v2)={0.29+0.95*(vdd-1.6)} v(xamp.cz)={0.86-0.47*(vdd-1.6)}
+.nodeset v(xamp.xr)={0.89+2.25*(vdd-1.6)}
+.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xamp.q1)={0.94+2.29*(vdd-1.6)}
+.nodeset v(xamp.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
+.nodeset v(xamp.q3)={0.65-1.10*(vdd-1.6)} v(xamp.q4)={1.51-1.96*(vdd-1.6)}
+.nodeset v(xamp.w1)={0.76+1.88*(vdd-1.6)} v(xamp.w2)={0.76+1.88*(vdd-1.6)}
+.nodeset v(xamp.n2)={0.80-0.75*(vdd-1.6)} v(xamp.sa)={0.26+0.99*(vdd-1.6)}
+.nodeset v(iamp)={0.55+1.26*(vdd-1.6)} v(izcd)={0.55+1.26*(vdd-1.6)}
+.nodeset v(icmp)={0.54+1.24*(vdd-1.6)} v(idrv)={0.54+1.24*(vdd-1.6)}
+.nodeset v(xbias.ng)={0.86-0.47*(vdd-1.6)} v(xbias.pg)={0.54+1.28*(vdd-1.6)}
+.nodeset v(xbias.rs)={0.08+0.20*(vdd-1.6)} v(xbias.st)=0.01
+
+.control
+set num_threads=1
+* the default sparse solver, since KLU breaks .noise; rshunt lets gmin
+* stepping reach the operating point at milliamperes of load
+option method=gear reltol=1e-4 rshunt=1e12
+* the operating point at the load, reached by a dc sweep from zero load,
+* where the node sets hold, each step starting from the one before; a
+* mismatch sample's operating point at 2 mA fails to converge on its own
+* the currents of the pass device, its replica, the auxiliary source and
+* its replica, the subtraction, the cascode into r_m, and the two sinks
+save v(vout) v(sense) v(vrefc)
++ @n.xamp.xmp.nsg13_hv_pmos[ids] @n.xamp.xmr.nsg13_hv_pmos[ids]
++ @n.xamp.xma.nsg13_hv_pmos[ids] @n.xamp.xmar.nsg13_hv_pmos[ids]
++ @n.xamp.xmsub.nsg13_hv_nmos[ids] @n.xamp.xmc.nsg13_hv_pmos[ids]
++ @n.xamp.xmn.nsg13_hv_nmos[ids] @n.xamp.xmb.nsg13_hv_nmos[ids]
+let step = iload/8
+dc iload 0 $&iload $&step
+let last = length(v(vout)) - 1
+if last < 8
+  echo "error: the load sweep stopped short of its end"
+  quit 1
+end
+let i_mp = @n.xamp.xmp.nsg13_hv_pmos[ids][$&last]
+let i_mr = @n.xamp.xmr.nsg13_hv_pmos[ids][$&last]
+let i_ma = @n.xamp.xma.nsg13_hv_pmos[ids][$&last]
+let i_mar = @n.xamp.xmar.nsg13_hv_pmos[ids][$&last]
+let i_sub = @n.xamp.xmsub.nsg13_hv_nmos[ids][$&last]
+let i_sense = @n.xamp.xmc.nsg13_hv_pmos[ids][$&last]
+let i_mn = @n.xamp.xmn.nsg13_hv_nmos[ids][$&last]
+let i_mb = @n.xamp.xmb.nsg13_hv_nmos[ids][$&last]
+let v_out = v(vout)[$&last]
+let v_sense = v(sense)[$&last]
+let v_refc = v(vrefc)[$&last]
+print i_mp i_mr i_ma i_mar i_sub i_sense i_mn i_mb v_out v_sense v_refc > linear_op.txt
+if full > 0
+* the ac and noise runs save every vector again
+delete all
+ac dec 20 10k 1g
+let zr = -real(v(vout))
+let zi = -imag(v(vout))
+set wr_singlescale
+set wr_vecnames
+wrdata linear_ac.dat zr zi
+* output noise at vout, from every device's own noise; an ac magnitude on
+* the reference makes it the run's input source, which .noise needs
+alter @vref[acmag] = 1
+noise v(vout) vref dec 20 10 100meg
+setplot noise1
+wrdata linear_noise.dat onoise_spectrum
+end
+rusage time
+.endc
+.end

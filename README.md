@@ -42,7 +42,9 @@ circuit with every analog block on transistors: the comparator core is
 simulated from its extracted layout and every other block from its
 schematic with estimated wire loads, as the source column says for each
 row. `signoff/jeslar_cmp_core.toml` judges the drawn core alone (DRC, LVS
-and its extracted offset). The behavioural model is not built yet. A row
+and its extracted offset). The model bench compares the behavioural model
+with the transistors (model_fsw), and the datasheet, `doc/datasheet.rst`,
+gives every figure with its source. A row
 that is not met is listed with its reason and best figure in
 `signoff/pending`.
 
@@ -180,6 +182,33 @@ the same bench; over the 90 samples of the run above the delays span
 `signoff/jeslar.toml` names the core's layout, so every whole-circuit
 bench simulates the extracted core.
 
+## Behavioural model
+
+`model/` predicts the switching frequency, the ripple, I_gamma with its
+mismatch spread and the output noise from block parameters, with the
+equations of the architecture: the band as switched (hysteresis plus each
+edge's delay times the slope that follows it), on and off times from the
+inductor's slopes with R_L and each switch's R_on, the ripple as the
+inductor's ripple current through the linear regulator's output impedance,
+and I_gamma from R_m, the replica ratio, the comparator's offset and the
+idle subtraction. `python3 -m model.bench` is the model bench, a command
+bench that signoff runs at each corner in both bands. It simulates, through
+signoff's header and netlist, the driver bench, the linear regulator alone
+at 2 mA (`benches/model/linear.sp`: operating point, Z(jw) and .noise), the
+comparator bench with its ramps at the model's own slopes, eight mismatch
+samples for the spread at tt, and the whole circuit at 15 mA for the
+transistors' frequency. It prints `fsw_error_pct`, the predicted figures
+and the parameters, and exits non-zero when a simulation fails. The output
+noise is an estimate from .noise, since ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+## Datasheet
+
+`doc/datasheet.rst` is the reference manual. Its tables are written by
+`make datasheet` (`tools/datasheet_tables.py`) from the last run of
+`signoff/jeslar.toml`, and its curves are PNGs made by the plot targets
+that it names.
+
 ## Crossing corners
 
 `make crossings` runs `signoff run crossings/jeslar_crossings.toml` and
@@ -201,13 +230,15 @@ when the run could not start or its report can't be read.
 | `circuits/` | one SPICE subcircuit a block, and the top `jeslar` |
 | `benches/` | the ngspice decks that signoff runs, and `board.sp` with the pads, bond wires and inductor |
 | `jeslar_measure/` | waveform measurements the decks' post scripts call |
+| `model/` | the behavioural model and its bench (`python3 -m model.bench`); its block decks are in `benches/model/` |
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
+| `tools/datasheet_tables.py` | the datasheet's tables (`make datasheet`) |
 | `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
 | `tools/loop_nodesets.py` | the loop bench's node sets, `benches/loop_nodesets.sp` (`make loop-nodesets`) |
 | `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
 | `tests/faults/` | patches that plant deliberate faults for signoff's fault check |
-| `doc/` | design review, design notes, crossing corners, plots |
+| `doc/` | datasheet, design review, design notes, crossing corners, plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `crossings/` | the crossing-corner configuration, which CI does not run |
 
