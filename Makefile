@@ -10,6 +10,7 @@ STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
 .PHONY: all gmid test layout layout-png signoff steady readme crossings loop-nodesets clean
+.PHONY: datasheet datasheet-plots plot-regulation plot-step plot-loop plot-comparator plot-efficiency plot-fsw
 
 all: gmid test signoff
 
@@ -62,6 +63,59 @@ steady:
 	fi; \
 	$(PYTHON) tools/plot_steady.py "$$1" doc/steady.png || exit 1; \
 	exit $$status
+
+# datasheet curves, each from its own signoff sim at tt under build/plots.
+# signoff sim exits 1 when a row misses its limit as well as when a run fails,
+# so only an exit of 2 or above stops the target here. The plot script then
+# refuses a run whose log holds an ngspice error or whose data file is missing
+# or truncated.
+PLOTS := build/plots
+PLOT_LOADS := 0.004,0.006,0.009,0.012,0.015
+DATASHEET := $(PYTHON) tools/plot_datasheet.py
+comma := ,
+
+define plot_sim
+status=0; $(SIGNOFF) sim signoff/jeslar.toml $(1) --corner tt --samples 0 -j 3 --out $(PLOTS)/$(2) $(3) || status=$$?; \
+if [ $$status -gt 1 ]; then echo "make: signoff sim $(1) into $(PLOTS)/$(2) stopped with exit $$status" >&2; exit $$status; fi
+endef
+
+# one figure after another, so that no more than three cores simulate
+datasheet-plots:
+	@failed=""; \
+	for figure in regulation step loop comparator efficiency fsw; do \
+		$(MAKE) --no-print-directory plot-$$figure || failed="$$failed plot-$$figure"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make datasheet-plots: failed:$$failed" >&2; exit 1; fi
+
+plot-regulation: layout
+	$(call plot_sim,regulation,regulation,--at vdd=1.6$(comma)1.8)
+	$(DATASHEET) regulation $(PLOTS)/regulation doc/regulation.png --vdd 1.6,1.8
+
+plot-step: layout
+	$(call plot_sim,step,step)
+	$(DATASHEET) step $(PLOTS)/step doc/step.png
+
+plot-loop:
+	$(call plot_sim,loop,loop,--at iload=0$(comma)0.015)
+	$(DATASHEET) loop $(PLOTS)/loop doc/loop.png --loads 0,0.015
+
+plot-comparator: layout
+	$(call plot_sim,comparator,comparator,--at range=0$(comma)1)
+	$(DATASHEET) comparator $(PLOTS)/comparator doc/comparator.png
+
+plot-efficiency: layout
+	$(call plot_sim,steady,efficiency,--at iload=$(PLOT_LOADS) --at vdd=1.6$(comma)1.8 --at range=0)
+	$(DATASHEET) efficiency $(PLOTS)/efficiency doc/efficiency.png --loads $(PLOT_LOADS) --vdd 1.6,1.8
+
+# the model bench takes about 4 minutes and the sweep at 1.7 V about 12
+plot-fsw: layout
+	$(call plot_sim,model,model)
+	$(call plot_sim,steady,fsw,--at iload=$(PLOT_LOADS) --at vdd=1.7 --at range=0$(comma)1)
+	$(DATASHEET) fsw $(PLOTS)/fsw $(PLOTS)/model doc/fsw.png --loads $(PLOT_LOADS)
+
+# the datasheet's tables, from the last signoff run of both configurations
+datasheet:
+	$(PYTHON) tools/datasheet_tables.py
 
 readme:
 	$(PYTHON) tools/readme_results.py

@@ -25,10 +25,17 @@ set num_threads=1
 * the whole circuit stalls (timestep too small) at some comparator edges
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
-save v(vout)
+save v(vout) @iload[current]
 tran 1n 32u 0 1n uic
 rusage time
 meas tran vout_min_v min v(vout) from=7.5u to=32u
 meas tran vout_max_v max v(vout) from=7.5u to=32u
+
+* waveforms for the datasheet plot
+let vout = v(vout)
+let iload = @iload[current]
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat vout iload
 .endc
 .end

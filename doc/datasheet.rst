@@ -189,30 +189,30 @@ target named under it.
 .. figure:: regulation.png
 
    VOUT over a 0 to 15 mA load ramp at 1.6 and 1.8 V
-   (``make regulation-plot``).
+   (``make plot-regulation``).
 
 .. figure:: step.png
 
-   Load step from 0 to 15 mA and release, 100 ns edges (``make step-plot``).
+   Load step from 0 to 15 mA and release, 100 ns edges (``make plot-step``).
 
 .. figure:: loop.png
 
    Gain and phase of the outer loop at 0 and 15 mA of linear current
-   (``make loop-plot``).
+   (``make plot-loop``).
 
 .. figure:: efficiency.png
 
-   Efficiency over load at 1.6 and 1.8 V, 3 mA band (``make efficiency-plot``).
+   Efficiency over load at 1.6 and 1.8 V, 3 mA band (``make plot-efficiency``).
 
 .. figure:: fsw.png
 
    Switching frequency over load, transistors and model, in both bands
-   (``make fsw-plot``).
+   (``make plot-fsw``).
 
 .. figure:: comparator.png
 
    Comparator output against its differential input in both bands
-   (``make comparator-plot``).
+   (``make plot-comparator``).
 
 .. figure:: cmp_core_layout.png
 

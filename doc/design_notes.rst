@@ -629,6 +629,17 @@ the model takes its ripple from the bench's own Z(jw), interpolated at
 each harmonic, which gives 23.7 mV (model bench, tt, 3 mA band). K and
 G_0 stay in the model's printout as the loop's summary.
 
+Resistor noise in .noise
+------------------------
+
+The rppd resistors are OSDI devices, so their noise in .noise was checked
+once on the model's linear bench at tt with the default sparse solver,
+from the per-device output densities at 1 to 10 kHz. One 10 kohm unit of
+the upper feedback string gives 13.0 nV/sqrt(Hz) at VOUT and one of the
+lower string 22.8 nV/sqrt(Hz), against 12.9 nV/sqrt(Hz) of 10 kohm at
+27 degrees C times the gains of 1 and 1.75 from each unit to VOUT. The
+resistors' thermal noise is therefore in the estimate.
+
 CPU time of the model bench
 ---------------------------
 
@@ -641,3 +652,39 @@ runs (signoff sim, schematic), which brought the estimate for CI to about
 now stops at 14 us instead of 22 us: the last five cycles before 12 us gave
 the frequency of those before 22 us within 0.05 % at the three corners
 (steady bench, report 2026-12-23 05:35 UTC).
+
+Rows still open
+---------------
+
+With the model and the datasheet in place every row of the specification is
+built, and these rows stay pending with the figures of the clean-clone run
+that the README names. Each has had three or more recorded attempts above.
+For none of them does the analysis show the row out of reach; each names a
+route that was not tried, so none is marked out of reach.
+
+==================  ==============================  =======================================
+Row                 Attempts (sections above)       Route not tried
+==================  ==============================  =======================================
+undershoot          output stage split by function  a class-AB drive of the auxiliary
+                    (attempts 1 to 3), enhancement  source's gate, or a gate pre-charged
+                    path's own loop (2 attempts     near its threshold, to move 0.3 V in
+                    and the kept fast slope path)   the first 10 ns of the edge
+overshoot           the same, and the second slope  the sink side's own class-AB drive;
+                    path onto the sink's gate (X    a slope path onto the sink's gate
+                    loop load and the deficit       oscillated at the hand-over
+                    path), and its 0.25 pF
+loop_sourcing       X loop at high load, X loop     a load at X that tracks g_m of MP
+                    load and the deficit path (1/80 without returning its current through
+                    to 1/20 loads, triode switch,   the supply
+                    damping branch)
+loop_sinking        sink loop margin, sink loop     a regulated diode at MN's gate, which
+                    gain (60:1 mirror, wider sense  allows a lower mirror ratio with the
+                    device)                         14.5 mA range kept
+step_ringing        enhancement path's own loop     the class-AB drive above, since what
+                    (three damping variants)        rings is the path acting on the edge
+release_ringing     inductor ringing after the      MN's gate released faster once the
+                    zero-current trip, damper       inductor has emptied
+                    switched off late, sink device
+                    holds on as the inductor
+                    empties
+==================  ==============================  =======================================
