@@ -688,3 +688,14 @@ release_ringing     inductor ringing after the      MN's gate released faster on
                     holds on as the inductor
                     empties
 ==================  ==============================  =======================================
+
+Loop bench away from its corners
+--------------------------------
+
+The loop bench's node sets are quadratics in vdd through the operating
+points at slow_cold (1.6 V), tt (1.7 V) and fast_hot (1.8 V). Run at tt
+with 1.8 V, off the three corners, both of its runs failed to reach an
+operating point ("timestep too small" in the transient fallback) while the
+datasheet's curves were made. CI runs it only at the three corners, where
+every run converges directly; a run at another supply needs node sets of
+its own from ``tools/loop_nodesets.py``.

@@ -206,8 +206,9 @@ analysis and its devices are silent in transient.
 
 `doc/datasheet.rst` is the reference manual. Its tables are written by
 `make datasheet` (`tools/datasheet_tables.py`) from the last run of
-`signoff/jeslar.toml`, and its curves are PNGs made by the plot targets
-that it names.
+`signoff/jeslar.toml`, and its curves are PNGs that `make datasheet-plots`
+makes from runs at tt under `build/plots` (one `plot-*` target a figure,
+at most three cores, about 30 minutes in all).
 
 ## Crossing corners
 
@@ -233,7 +234,7 @@ when the run could not start or its report can't be read.
 | `model/` | the behavioural model and its bench (`python3 -m model.bench`); its block decks are in `benches/model/` |
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
-| `tools/datasheet_tables.py` | the datasheet's tables (`make datasheet`) |
+| `tools/datasheet_tables.py`, `tools/plot_datasheet.py` | the datasheet's tables (`make datasheet`) and curves (`make datasheet-plots`) |
 | `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
 | `tools/loop_nodesets.py` | the loop bench's node sets, `benches/loop_nodesets.sp` (`make loop-nodesets`) |
 | `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
