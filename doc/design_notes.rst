@@ -699,3 +699,14 @@ operating point ("timestep too small" in the transient fallback) while the
 datasheet's curves were made. CI runs it only at the three corners, where
 every run converges directly; a run at another supply needs node sets of
 its own from ``tools/loop_nodesets.py``.
+
+Planted fault on the high-side switch
+-------------------------------------
+
+The first planted fault on Mp drew it 240 um wide instead of 2400 um. Its
+on resistance rose to 31 and 33 ohm at tt and fast_hot, but at slow_cold
+the driver bench's LX edges fell out of order and the run stopped, so the
+switch_resistance_p row had no value there; signoff counts a row that
+errors at one corner as not caught (clean-clone run of 07:14 UTC). The
+fault now draws Mp with half its fingers, 6.5 to 8.0 ohm at the three
+corners, which every run measures.
