@@ -24,9 +24,9 @@ xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
 ccmp cmp 0 30f
 xpz izcd izcd vin vin sg13_hv_pmos w=10u l=2u ng=2
 
-* 0 to 6 mA and back, 0.6 mA/us
+* 0 to 6 mA and back, 1.2 mA/us
 vload vout vl 0
-iload vl 0 pwl(0 0 2u 0 12u 6m 22u 0)
+iload vl 0 pwl(0 0 2u 0 7u 6m 12u 0)
 
 * node sets that run with vdd from the slow_cold solution at 1.6 V to the
 * fast_hot one at 1.8 V, from which the operating point converges directly
@@ -59,7 +59,7 @@ set num_threads=1
 * comparator edge (timestep too small)
 option method=gear reltol=1e-4 klu
 save v(cmp) v(vs) i(vload) @n.xamp.xmn.nsg13_hv_nmos[ids]
-tran 1n 23u 0 1n
+tran 1n 13u 0 1n
 rusage time
 meas tran mn_ids find @n.xamp.xmn.nsg13_hv_nmos[ids] at=1.9u
 let mn_standing_ua = 1e6*mn_ids

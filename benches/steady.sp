@@ -1,7 +1,8 @@
 jeslar steady state at 15 mA
 .param vdd=1.7 range=0 iload=15m
-* the model's bench stops its 1 mA band's run earlier
-.param tstop=22u
+* the 1 mA band settles sooner, so its run stops at 14 us; its last five
+* cycles give the figures of a 22 us run to four digits
+.param tstop={22u-8u*range}
 .csparam tstop={tstop}
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp

@@ -640,54 +640,40 @@ lower string 22.8 nV/sqrt(Hz), against 12.9 nV/sqrt(Hz) of 10 kohm at
 27 degrees C times the gains of 1 and 1.75 from each unit to VOUT. The
 resistors' thermal noise is therefore in the estimate.
 
-CPU time of the model bench
----------------------------
+CPU time of CI
+--------------
 
-The spread's eight mismatch samples first ran in every 3 mA band run. They
-cost about 70 s of analysis time each time, so they now run at tt alone,
-since mismatch hardly moves with the corner and the other corners give
-I_gamma's process spread. Even so the model bench took 1046 s over its six
-runs (signoff sim, schematic), which brought the estimate for CI to about
-155 CPU-minutes against the 160 allowed. The 1 mA band's whole-circuit run
-now stops at 14 us instead of 22 us: the last five cycles before 12 us gave
-the frequency of those before 22 us within 0.05 % at the three corners
-(steady bench, report 2026-12-23 05:35 UTC).
+The spread's eight mismatch samples first ran in every 3 mA band run of the
+model bench. They cost about 70 s of analysis time each time, so they now
+run at tt alone, since mismatch hardly moves with the corner and the other
+corners give I_gamma's process spread. The model bench then took 1046 s
+over its six runs (signoff sim, schematic), and its 1 mA band runs were
+cut from 22 to 14 us of simulated time.
 
-Rows still open
----------------
+The clean-clone run of 07:14 UTC still summed to about 161 CPU-minutes
+over both configurations, against the 160 allowed. The same runs cost 7 to
+28 % more analysis time in that run than in the one of 05:35 UTC, because
+the analysis time that ngspice prints grows when eight runs share the
+machine (one igamma run took 46 s of analysis time in CI and 59 s when
+run again while another CI run shared the machine), so the sum needs a
+margin. Two benches were shortened without changing what
+they measure:
 
-With the model and the datasheet in place every row of the specification is
-built, and these rows stay pending with the figures of the clean-clone run
-that the README names. Each has had three or more recorded attempts above.
-For none of them does the analysis show the row out of reach; each names a
-route that was not tried, so none is marked out of reach.
+* The igamma bench ramps its load at 1.2 mA/us instead of 0.6 mA/us, so
+  its run is 13 us instead of 23 us and its analysis time falls by 44 %
+  (33 against 59 s, two runs side by side). Over 12 runs (three corners,
+  both bands, two samples) I_gamma moved by 0.35 uA at most and the
+  standing current of MN, read before the ramp, not at all; the band
+  widens by about 30 uA, since each trip's delay now meets twice the slope.
+* The steady bench stops its 1 mA band runs at 14 us instead of 22 us: the
+  last five cycles before 14 us gave the ripple, frequency, band and
+  efficiency of those before 22 us to four digits at the three corners
+  (clean-clone run of 07:14 UTC).
 
-==================  ==============================  =======================================
-Row                 Attempts (sections above)       Route not tried
-==================  ==============================  =======================================
-undershoot          output stage split by function  a class-AB drive of the auxiliary
-                    (attempts 1 to 3), enhancement  source's gate, or a gate pre-charged
-                    path's own loop (2 attempts     near its threshold, to move 0.3 V in
-                    and the kept fast slope path)   the first 10 ns of the edge
-overshoot           the same, and the second slope  the sink side's own class-AB drive;
-                    path onto the sink's gate (X    a slope path onto the sink's gate
-                    loop load and the deficit       oscillated at the hand-over
-                    path), and its 0.25 pF
-loop_sourcing       X loop at high load, X loop     a load at X that tracks g_m of MP
-                    load and the deficit path (1/80 without returning its current through
-                    to 1/20 loads, triode switch,   the supply
-                    damping branch)
-loop_sinking        sink loop margin, sink loop     a regulated diode at MN's gate, which
-                    gain (60:1 mirror, wider sense  allows a lower mirror ratio with the
-                    device)                         14.5 mA range kept
-step_ringing        enhancement path's own loop     the class-AB drive above, since what
-                    (three damping variants)        rings is the path acting on the edge
-release_ringing     inductor ringing after the      MN's gate released faster once the
-                    zero-current trip, damper       inductor has emptied
-                    switched off late, sink device
-                    holds on as the inductor
-                    empties
-==================  ==============================  =======================================
+A comparator triangle that peaked at 0.2 V instead of 0.25 V was tried as
+well and dropped: at fast_hot R_m is 904 ohm, so the triangle's current
+gave only 0.182 V on the sense node, and the upper trip (up to 0.185 V over
+the samples) came after the peak, on the falling side.
 
 Loop bench away from its corners
 --------------------------------

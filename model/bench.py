@@ -59,11 +59,6 @@ NOISE_LOW, NOISE_HIGH = 10.0, 10e6
 SPREAD_CORNER = "tt"
 SPREAD_SEEDS = {"spread_one": 11, "spread_two": 12, "spread_three": 13, "spread_four": 14,
                 "spread_five": 15, "spread_six": 16, "spread_seven": 17, "spread_eight": 18}
-# the whole circuit's run stops at 22 us in the 3 mA band, as the steady
-# bench's, and at 14 us in the 1 mA band: there the last five cycles before
-# 12 us gave the frequency of those before 22 us within 0.05 % at tt,
-# slow_cold and fast_hot (steady bench, report 2026-12-23 05:35 UTC)
-STEADY_STOP = {0: "22u", 1: "14u"}
 # block runs take seconds, the whole circuit minutes
 BLOCK_TIMEOUT = 900
 # the comparator bench's split between its slow triangle and its ramps, s
@@ -170,7 +165,7 @@ def evaluate(runner, vdd, band, corner):
 
     # 4. the transistors at 15 mA
     runner.deck("benches/steady.sp", "steady",
-                {"vdd": vdd, "range": band, "iload": "15m", "tstop": STEADY_STOP[band]},
+                {"vdd": vdd, "range": band, "iload": "15m"},
                 WHOLE_TIMEOUT)
     transistors = steady_figures(read(str(folder / "steady.dat")), ILOAD,
                                  path=str(folder / "steady.dat"))

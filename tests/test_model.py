@@ -381,7 +381,7 @@ def test_bench_wires_each_block_figure_into_the_model(fake):
     assert float(comparator[0]["slope_up"]) > 3 * float(comparator[0]["slope_down"])
     assert comparator[0]["range"] == 1
     steady = [params for deck, params in calls if deck.endswith("steady.sp")]
-    assert steady == [{"vdd": 1.7, "range": 1, "iload": "15m", "tstop": "14u"}]
+    assert steady == [{"vdd": 1.7, "range": 1, "iload": "15m"}]
 
 
 def test_bench_spread_at_tt_in_the_3_ma_band(fake):
