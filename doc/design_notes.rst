@@ -622,7 +622,7 @@ linear bench's Z(jw) at 2 mA (tt, schematic) does not have that form below
 amplifier. Between 1 and 5 MHz, where the first harmonics of the switching
 frequency lie, −Im(Y)·w is close to constant, so K = 0.81·10⁶ S/s with C
 fixed at 101.5 pF from 300 MHz to 1 GHz; the fitted G_0 comes out at
-−16 mS, and the fitted |Z| differs from the bench's by up to 27 % in that
+−16 mS, and the fitted magnitude of Z differs from the bench's by up to 27 % in that
 band. The plan's K of 3.5·10⁶ S/s is not reached at 2 mA. The first-order
 ripple (S_on + S_off)/K is 16.0 mV against 23.6 mV on the transistors, so
 the model takes its ripple from the bench's own Z(jw), interpolated at

@@ -54,16 +54,10 @@ def made_at(path):
 
 
 def grid(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-
-    def line(cells):
-        return "| " + " | ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)) + " |"
-
-    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
-    head = "+" + "+".join("=" * (width + 2) for width in widths) + "+"
-    out = [rule, line(header), head]
-    for row in rows:
-        out += [line(row), rule]
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        out.append(f"   * - {row[0]}")
+        out += [f"     - {cell}" for cell in row[1:]]
     return out
 
 

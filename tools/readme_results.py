@@ -138,11 +138,20 @@ def row_source(row, config, sources, root):
     if not netlists:
         return "none"
     bench = row["figure"].split(".")[0]
-    decks = [entry.get("deck") for entry in config["bench"] if entry["name"] == bench]
-    drawn = deck_cells(root / decks[0], root, config["drawn"]) if decks and decks[0] else []
+    entries = [entry for entry in config["bench"] if entry["name"] == bench]
+    deck = entries[0].get("deck") if entries else None
+    if deck:
+        drawn = deck_cells(root / deck, root, config["drawn"])
+    else:
+        # a command bench simulates the cells it lists
+        cells = entries[0].get("cell", []) if entries else []
+        drawn = [cell for cell in ([cells] if isinstance(cells, str) else cells)
+                 if cell in config["drawn"]]
     text = ", ".join(netlists)
     if drawn and netlists == ["schematic"]:
         text = "schematic, " + " and ".join(drawn) + " extracted"
+    if bench == "model":
+        text = "model against " + text
     return text
 
 

@@ -57,7 +57,7 @@ that is not met is listed with its reason and best figure in
 | overshoot | max 60 | mV | 79.18 | 79.25 | 69.76 | pending | schematic, jeslar_cmp_core extracted |
 | ripple | max 30 | mV | 23.6 | 24.85 | 23.74 | met | schematic, jeslar_cmp_core extracted |
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
-| igamma | 1.4 to 2.6 | mA | 2.074 | 1.8 | 2.278 | met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 2.074 | 1.8 | 2.277 | met | schematic, jeslar_cmp_core extracted |
 | phase_margin | min 45 | deg | 51.26 | 53.57 | 48.36 | met | schematic |
 | quiescent | max 800 | uA | 774.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | efficiency | min 70 | % | 72.74 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
@@ -66,7 +66,7 @@ that is not met is listed with its reason and best figure in
 | hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
 | startup | max 10 | us | 0.02832 | 0.0847 | -0 | met | schematic, jeslar_cmp_core extracted |
-| model_fsw | max 15 | % | no value | no value | no value | pending | none |
+| model_fsw | max 15 | % | 1.375 | 3.565 | 0.7382 | met | model against schematic, jeslar_cmp_core extracted |
 | dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
 | loop_sourcing | min 45 | deg | 43.31 | 45.12 | 42.51 | pending | schematic |
 | loop_sinking | min 45 | deg | 25.46 | 26.41 | 24.63 | pending | schematic |
@@ -83,8 +83,10 @@ that is not met is listed with its reason and best figure in
 | band_edge_excursion_slow_cold | max 15 | mV | n/a | 14.82 | n/a | met | schematic, jeslar_cmp_core extracted |
 | band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.7 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
+| switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
+| switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 05:35 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 07:51 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -94,7 +96,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 05:37 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 07:53 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -120,7 +122,7 @@ to the bias, the divider, the amplifier or the power stage.
 
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
-The plot is from the schematic at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady`. The linear current is the replica current in R_m times 20.
+The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-23 07:57 UTC). The linear current is the replica current in R_m times 20.
 
 ## Sign-off
 
@@ -159,7 +161,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 05:37 UTC:
+in the clean-clone run whose report was written 2026-12-23 07:53 UTC:
 
 | check | result |
 |---|---|
@@ -265,17 +267,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 984.96 |
-| step | 3 | 3 | 256.52 |
-| steady | 10 | 10 | 1382.48 |
-| igamma | 60 | 60 | 2402.91 |
-| comparator | 90 | 90 | 718.60 |
-| loop | 24 | 24 | 10.45 |
-| output | 3 | 3 | 23.41 |
-| idle | 7 | 7 | 486.72 |
-| startup | 6 | 6 | 843.72 |
-| driver | 33 | 33 | 319.11 |
-| total | | | 7428.85 |
+| regulation | 6 | 6 | 1002.68 |
+| step | 3 | 3 | 282.68 |
+| steady | 10 | 10 | 1206.39 |
+| igamma | 60 | 60 | 1436.65 |
+| comparator | 90 | 90 | 753.94 |
+| loop | 24 | 24 | 11.84 |
+| output | 3 | 3 | 22.96 |
+| idle | 7 | 7 | 514.49 |
+| startup | 6 | 6 | 880.61 |
+| driver | 33 | 33 | 291.05 |
+| model | 6 | 6 | 778.93 |
+| total | | | 7182.21 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -286,12 +289,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 830.72 |
-| total | | | 830.72 |
+| comparator | 90 | 90 | 718.98 |
+| total | | | 718.98 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 8260 s (138 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took about 20 minutes of wall time
-on 8 cores in a clean clone (reports written 2026-12-23 05:35 and 05:37 UTC).
+Together the two configurations took 7901 s (132 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took about 19 minutes of wall time
+on 8 cores in a clean clone (reports written 2026-12-23 07:51 and 07:53 UTC).
+The analysis time that ngspice prints grows when eight runs share the
+machine, so the same benches can sum to 10 or 20 % more in another run.
