@@ -1,22 +1,7 @@
-"""The model's bench: block benches at the corner, the model, and the
-transistors at 15 mA for the switching frequency it is judged on.
+"""The model's bench: block benches at the corner, the model, and the whole
+circuit at 15 mA for the switching frequency the model is judged on.
 
-signoff runs it once for each corner and range, as a command bench, in the
-project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD
-and SIGNOFF_RANGE set. It simulates, in order:
-
-1. the driver bench: each edge's delay from CMP to LX and R_on of Mp and Mn;
-2. the linear regulator at the architecture's I_gamma (benches/model/linear.sp):
-   R_m, the replica ratio, the idle subtraction and the idle sinks at its
-   operating point, its output impedance (G_0, K and C) and its output noise;
-3. the comparator bench with its ramps at the slopes that the model's
-   operating point gives: offset, hysteresis and each edge's delay;
-4. the whole circuit at 15 mA (the steady bench) for the transistors'
-   switching frequency and ripple.
-
-It prints the model's predictions, the transistors' figures, the parameters,
-and fsw_error_pct. It reads no result of another bench and writes nothing
-outside its run folder; any failed simulation or missing figure exits 1.
+Any failed simulation or missing figure exits 1.
 """
 
 import argparse

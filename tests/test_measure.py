@@ -564,7 +564,7 @@ def load_tool(name):
 
 
 def test_plot_steady(tmp_path):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401  (a missing plot library fails the test)
     plot = load_tool("plot_steady")
     picture = tmp_path / "steady.png"
     assert plot.main([str(CASES / "steady.dat"), str(picture)]) == 0

@@ -1,10 +1,9 @@
 import importlib.util
 from pathlib import Path
 
+import matplotlib  # noqa: F401  (a missing plot library fails the tests)
 import numpy as np
 import pytest
-
-pytest.importorskip("matplotlib")
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -117,24 +116,15 @@ def test_regulation_writes_png(tmp_path):
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
-def test_step_writes_png(tmp_path):
-    step_run(tmp_path)
-    png = tmp_path / "step.png"
-    assert run("step", tmp_path, png) == 0
-    assert png.stat().st_size > 0
-
-
-def test_loop_writes_png(tmp_path):
-    loop_runs(tmp_path)
-    png = tmp_path / "loop.png"
-    assert run("loop", tmp_path, png, "--loads", "0,0.015") == 0
-    assert png.stat().st_size > 0
-
-
-def test_comparator_writes_png(tmp_path):
-    comparator_runs(tmp_path)
-    png = tmp_path / "comparator.png"
-    assert run("comparator", tmp_path, png) == 0
+@pytest.mark.parametrize("figure, make, extra", [
+    ("step", step_run, ()),
+    ("loop", loop_runs, ("--loads", "0,0.015")),
+    ("comparator", comparator_runs, ()),
+])
+def test_figure_writes_png(tmp_path, figure, make, extra):
+    make(tmp_path)
+    png = tmp_path / f"{figure}.png"
+    assert run(figure, tmp_path, png, *extra) == 0
     assert png.stat().st_size > 0
 
 

@@ -345,35 +345,25 @@ def parse(argv):
     parser = argparse.ArgumentParser(description="Datasheet curves from signoff sim run folders")
     figures = parser.add_subparsers(dest="figure", required=True)
 
-    figure = figures.add_parser("regulation", help="VOUT over the load ramp")
-    figure.add_argument("out", help="--out folder of the regulation sim")
-    figure.add_argument("png")
-    figure.add_argument("--vdd", type=numbers, default=(1.6, 1.8))
+    def add(name, help, sim):
+        figure = figures.add_parser(name, help=help)
+        figure.add_argument("out", help=f"--out folder of the {sim}")
+        if name == "fsw":
+            figure.add_argument("model", help="--out folder of the model sim")
+        figure.add_argument("png")
+        return figure
 
-    figure = figures.add_parser("step", help="load step and release")
-    figure.add_argument("out", help="--out folder of the step sim")
-    figure.add_argument("png")
-
-    figure = figures.add_parser("loop", help="gain and phase of the outer loop")
-    figure.add_argument("out", help="--out folder of the loop sim")
-    figure.add_argument("png")
-    figure.add_argument("--loads", type=numbers, default=(0.0, 0.015))
-
-    figure = figures.add_parser("comparator", help="comparator transfer in both bands")
-    figure.add_argument("out", help="--out folder of the comparator sim")
-    figure.add_argument("png")
-
-    figure = figures.add_parser("efficiency", help="efficiency over load")
-    figure.add_argument("out", help="--out folder of the steady sweep")
-    figure.add_argument("png")
+    add("regulation", "VOUT over the load ramp", "regulation sim").add_argument(
+        "--vdd", type=numbers, default=(1.6, 1.8))
+    add("step", "load step and release", "step sim")
+    add("loop", "gain and phase of the outer loop", "loop sim").add_argument(
+        "--loads", type=numbers, default=(0.0, 0.015))
+    add("comparator", "comparator transfer in both bands", "comparator sim")
+    figure = add("efficiency", "efficiency over load", "steady sweep")
     figure.add_argument("--loads", type=numbers, default=LOADS)
     figure.add_argument("--vdd", type=numbers, default=(1.6, 1.8))
-
-    figure = figures.add_parser("fsw", help="switching frequency over load, transistors and model")
-    figure.add_argument("out", help="--out folder of the steady sweep at 1.7 V")
-    figure.add_argument("model", help="--out folder of the model sim")
-    figure.add_argument("png")
-    figure.add_argument("--loads", type=numbers, default=LOADS)
+    add("fsw", "switching frequency over load, transistors and model",
+        "steady sweep at 1.7 V").add_argument("--loads", type=numbers, default=LOADS)
     return parser.parse_args(argv)
 
 

@@ -155,10 +155,8 @@ def row_source(row, config, sources, root):
     return text
 
 
-def results_table(config, report, values, sources, netlists, report_path, command, root):
-    corners = [corner["name"] for corner in config["corner"]]
-    if not corners:
-        raise ResultsError("the configuration has no corner")
+def spec_states(report):
+    # the spec check's items by name, and each stretch row's state from its note
     spec = report["checks"]["spec"]
     items = {item["name"]: item for item in spec["items"]}
     stretch_notes = {}
@@ -166,19 +164,33 @@ def results_table(config, report, values, sources, netlists, report_path, comman
         found = STRETCH_NOTE.match(note)
         if found:
             stretch_notes[found[1]] = found[2]
+    return items, stretch_notes
+
+
+def corner_cells(row, corners, measured):
+    # the worst value at each corner, n/a where the row does not run there
+    cells = []
+    for corner in corners:
+        if corner not in row.get("corners", corners):
+            cells.append("n/a")
+        elif corner not in measured:
+            cells.append("no value")
+        else:
+            cells.append(f"{min(measured[corner], key=lambda value: margin(row, value)):.4g}")
+    return cells
+
+
+def results_table(config, report, values, sources, netlists, report_path, command, root):
+    corners = [corner["name"] for corner in config["corner"]]
+    if not corners:
+        raise ResultsError("the configuration has no corner")
+    items, stretch_notes = spec_states(report)
 
     lines = ["| Row | Limit | Unit | " + " | ".join(corners) + " | Status | Source |",
              "|---" * (len(corners) + 5) + "|"]
     for row in config["spec"]:
         measured = values.get(row["name"], {})
-        cells = []
-        for corner in corners:
-            if corner not in row.get("corners", corners):
-                cells.append("n/a")
-            elif corner not in measured:
-                cells.append("no value")
-            else:
-                cells.append(f"{min(measured[corner], key=lambda value: margin(row, value)):.4g}")
+        cells = corner_cells(row, corners, measured)
         status = row_status(row, items, stretch_notes, bool(measured))
         source = row_source(row, config, sources, root)
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | "

@@ -11,7 +11,7 @@ jeslar linear regulator at a steady linear current: sense, output admittance and
 .include circuits/jeslar_amp.sp
 .include circuits/jeslar_power.sp
 
-* supplies and reference; the reference's ac source drives the .noise run
+* supplies and reference
 vsupply vs 0 {vdd}
 rsupply vs vin 0.2
 vref vref0 0 dc 1.1
@@ -21,7 +21,7 @@ xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
 xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
-* the comparator core's input gate and the top level's wire loads
+* the top level's wire loads on sense and vout
 csense sense 0 50f
 cwout vout 0 200f
 
