@@ -86,7 +86,7 @@ that is not met is listed with its reason and best figure in
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 08:14 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 08:41 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -96,7 +96,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 08:16 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 08:43 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -161,7 +161,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 08:16 UTC:
+in the clean-clone run whose report was written 2026-12-23 08:43 UTC:
 
 | check | result |
 |---|---|
@@ -267,18 +267,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 942.04 |
-| step | 3 | 3 | 257.13 |
-| steady | 10 | 10 | 1089.31 |
-| igamma | 60 | 60 | 1377.53 |
-| comparator | 90 | 90 | 735.69 |
-| loop | 24 | 24 | 9.86 |
-| output | 3 | 3 | 24.99 |
-| idle | 7 | 7 | 461.49 |
-| startup | 6 | 6 | 850.48 |
-| driver | 33 | 33 | 291.90 |
-| model | 6 | 6 | 688.11 |
-| total | | | 6728.53 |
+| regulation | 6 | 6 | 819.50 |
+| step | 3 | 3 | 233.50 |
+| steady | 10 | 10 | 965.97 |
+| igamma | 60 | 60 | 1365.77 |
+| comparator | 90 | 90 | 660.23 |
+| loop | 24 | 24 | 10.41 |
+| output | 3 | 3 | 21.85 |
+| idle | 7 | 7 | 458.36 |
+| startup | 6 | 6 | 826.94 |
+| driver | 33 | 33 | 269.08 |
+| model | 6 | 6 | 723.23 |
+| total | | | 6354.83 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -289,14 +289,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 648.71 |
-| total | | | 648.71 |
+| comparator | 90 | 90 | 713.06 |
+| total | | | 713.06 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7377 s (123 CPU-minutes) of ngspice
+Together the two configurations took 7068 s (118 CPU-minutes) of ngspice
 analysis time, and the whole `.ci/run` took about 18 minutes of wall time
-on 8 cores in a clean clone (reports written 2026-12-23 08:14 and 08:16 UTC).
+on 8 cores in a clean clone (reports written 2026-12-23 08:41 and 08:43 UTC).
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
