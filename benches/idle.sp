@@ -3,6 +3,7 @@ jeslar quiescent current after a release from 15 mA
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_cmp_core.sp
 .include circuits/jeslar_cmp_out.sp
 .include circuits/jeslar_driver.sp

@@ -3,6 +3,7 @@ jeslar i_gamma from the comparator trips on a slow load triangle
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_cmp_core.sp
 .include circuits/jeslar_cmp_out.sp
 
@@ -16,7 +17,8 @@ rrange range0 range 1k
 * the linear regulator and the comparator, with no buck
 xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
-xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
+xamp vin 0 vrefa vfb iamp vout sense x x nd nd nb vt rd jeslar_amp
+xboost vin 0 iamp nb vt vref vout rd ad ad bd bd jeslar_boost
 xcore vin 0 sense vrefc range icmp outp outn jeslar_cmp_core
 xcout vin 0 outp outn idrv cmp jeslar_cmp_out
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
@@ -37,11 +39,11 @@ iload vl 0 pwl(0 0 2u 0 7u 6m 12u 0)
 .nodeset v(x)={0.89+2.25*(vdd-1.6)} v(nd)={0.63-1.26*(vdd-1.6)}
 .nodeset v(xamp.v2)={0.29+0.95*(vdd-1.6)} v(xamp.cz)={0.86-0.47*(vdd-1.6)}
 .nodeset v(xamp.xr)={0.89+2.25*(vdd-1.6)}
-.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xamp.q1)={0.94+2.29*(vdd-1.6)}
-.nodeset v(xamp.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
-.nodeset v(xamp.q3)={0.65-1.10*(vdd-1.6)} v(xamp.q4)={1.51-1.96*(vdd-1.6)}
-.nodeset v(xamp.w1)={0.76+1.88*(vdd-1.6)} v(xamp.w2)={0.76+1.88*(vdd-1.6)}
-.nodeset v(xamp.n2)={0.80-0.75*(vdd-1.6)} v(xamp.sa)={0.26+0.99*(vdd-1.6)}
+.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xboost.q1)={0.94+2.29*(vdd-1.6)}
+.nodeset v(xboost.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
+.nodeset v(xboost.q3)={0.65-1.10*(vdd-1.6)} v(xboost.q4)={1.51-1.96*(vdd-1.6)}
+.nodeset v(xboost.w1)={0.76+1.88*(vdd-1.6)} v(xboost.w2)={0.76+1.88*(vdd-1.6)}
+.nodeset v(xboost.n2)={0.80-0.75*(vdd-1.6)} v(xboost.sa)={0.26+0.99*(vdd-1.6)}
 .nodeset v(iamp)={0.55+1.26*(vdd-1.6)} v(izcd)={0.55+1.26*(vdd-1.6)}
 .nodeset v(icmp)={0.54+1.24*(vdd-1.6)} v(idrv)=0.09
 .nodeset v(xbias.ng)={0.86-0.47*(vdd-1.6)} v(xbias.pg)={0.54+1.28*(vdd-1.6)}

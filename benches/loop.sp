@@ -3,6 +3,7 @@ jeslar linear loop stability
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_power.sp
 
 * supplies and reference
@@ -26,7 +27,8 @@ vba ag ad dc 0 ac 0
 iba 0 ad dc 0 ac 0
 vbb bg bd dc 0 ac 0
 ibb 0 bd dc 0 ac 0
-xamp vin 0 vrefa inn iamp refw vout sense xd xg nd ng ad ag bd bg jeslar_amp
+xamp vin 0 vrefa inn iamp vout sense xd xg nd ng nb vt rd jeslar_amp
+xboost vin 0 iamp nb vt refw vout rd ad ag bd bg jeslar_boost
 
 * the window detector's reference, shifted by the enhancement readings so
 * that vout sits at the edge of the window
@@ -101,8 +103,8 @@ let bias_op_ua = 1e6*@n.xbias.xmn1.nsg13_hv_nmos[ids]
 let mp_op_ma = 1e3*@n.xamp.xmp.nsg13_hv_pmos[ids]
 let ms_op_ua = 1e6*@n.xamp.xms.nsg13_hv_pmos[ids]
 let mn_op_ma = 1e3*@n.xamp.xmn.nsg13_hv_nmos[ids]
-let ma_op_ma = 1e3*@n.xamp.xma.nsg13_hv_pmos[ids]
-let mb_op_ma = 1e3*@n.xamp.xmb.nsg13_hv_nmos[ids]
+let ma_op_ma = 1e3*@n.xboost.xma.nsg13_hv_pmos[ids]
+let mb_op_ma = 1e3*@n.xboost.xmb.nsg13_hv_nmos[ids]
 print ad_op_v bd_op_v bias_op_ua mp_op_ma ms_op_ua mn_op_ma ma_op_ma mb_op_ma
 save v(vfb) v(inn) v(xd) v(xg) v(nd) v(ng) i(vbo) i(vbx) i(vbn) v(ad) v(ag) v(bd) v(bg) i(vba) i(vbb) v(vout)
 
@@ -168,7 +170,7 @@ alter vwin dc = 0.025
 alter iep dc = $&iaux
 alter rha = 100
 op
-let ep_source_ma = 1e3*@n.xamp.xma.nsg13_hv_pmos[ids]
+let ep_source_ma = 1e3*@n.xboost.xma.nsg13_hv_pmos[ids]
 let ep_source_ag_v = v(ag)
 let ep_source_vout_v = v(vout)
 let ep_source_mp_ma = 1e3*@n.xamp.xmp.nsg13_hv_pmos[ids]
@@ -195,7 +197,7 @@ alter vwin dc = -0.025
 alter iep dc = 0
 alter rhb = 100
 op
-let ep_sink_ma = 1e3*@n.xamp.xmb.nsg13_hv_nmos[ids]
+let ep_sink_ma = 1e3*@n.xboost.xmb.nsg13_hv_nmos[ids]
 let ep_sink_bg_v = v(bg)
 let ep_sink_vout_v = v(vout)
 let ep_sink_mn_ma = 1e3*@n.xamp.xmn.nsg13_hv_nmos[ids]

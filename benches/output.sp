@@ -3,6 +3,7 @@ jeslar output stage on load steps, linear regulator alone
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_power.sp
 
 * supplies and reference
@@ -13,8 +14,11 @@ rref vref0 vref 50
 
 xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
-xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
-xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
+xamp vin 0 vrefa vfb iamp vout sense x x nd nd nb vt rd jeslar_amp
+xboost vin 0 iamp nb vt vref vout rd ad ad bd bd jeslar_boost
+* the output stage's current is the load's plus the capacitor's
+xcap vcap 0 cap_cmim w=258.2e-6 l=258.2e-6
+vcap vout vcap 0
 
 * idle power stage and the inductor path
 * damper gate low, as while the zero-current latch holds both switches off
@@ -38,11 +42,11 @@ iload vout 0 pwl(0 0 1u 0 1.1u 15m 3u 15m 3.1u 0 4.5u 0 5u 2m 5.1u 2m
 .nodeset v(vout)=1.10 v(x)={0.89+2.25*(vdd-1.6)} v(nd)={0.63-1.26*(vdd-1.6)}
 .nodeset v(xamp.v2)={0.29+0.95*(vdd-1.6)} v(xamp.cz)={0.86-0.47*(vdd-1.6)}
 .nodeset v(xamp.xr)={0.89+2.25*(vdd-1.6)}
-.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xamp.q1)={0.94+2.29*(vdd-1.6)}
-.nodeset v(xamp.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
-.nodeset v(xamp.q3)={0.65-1.10*(vdd-1.6)} v(xamp.q4)={1.51-1.96*(vdd-1.6)}
-.nodeset v(xamp.w1)={0.76+1.88*(vdd-1.6)} v(xamp.w2)={0.76+1.88*(vdd-1.6)}
-.nodeset v(xamp.n2)={0.80-0.75*(vdd-1.6)} v(xamp.sa)={0.26+0.99*(vdd-1.6)}
+.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xboost.q1)={0.94+2.29*(vdd-1.6)}
+.nodeset v(xboost.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
+.nodeset v(xboost.q3)={0.65-1.10*(vdd-1.6)} v(xboost.q4)={1.51-1.96*(vdd-1.6)}
+.nodeset v(xboost.w1)={0.76+1.88*(vdd-1.6)} v(xboost.w2)={0.76+1.88*(vdd-1.6)}
+.nodeset v(xboost.n2)={0.80-0.75*(vdd-1.6)} v(xboost.sa)={0.26+0.99*(vdd-1.6)}
 .nodeset v(iamp)={0.55+1.26*(vdd-1.6)} v(izcd)={0.55+1.26*(vdd-1.6)}
 .nodeset v(icmp)={0.54+1.24*(vdd-1.6)} v(idrv)={0.54+1.24*(vdd-1.6)}
 .nodeset v(xbias.ng)={0.86-0.47*(vdd-1.6)} v(xbias.pg)={0.54+1.28*(vdd-1.6)}
@@ -51,7 +55,8 @@ iload vout 0 pwl(0 0 1u 0 1.1u 15m 3u 15m 3.1u 0 4.5u 0 5u 2m 5.1u 2m
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) @n.xamp.xma.nsg13_hv_pmos[ids] @n.xamp.xmb.nsg13_hv_nmos[ids]
+save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) i(vcap) @iload[current]
++ @n.xboost.xma.nsg13_hv_pmos[ids] @n.xboost.xmb.nsg13_hv_nmos[ids]
 tran 0.5n 7.5u 0 1n
 rusage time
 meas tran v_rest find v(vout) at=0.95u
@@ -62,13 +67,16 @@ let undershoot_mv = 1000*(v_rest - v_low)
 let overshoot_mv = 1000*(v_high - v_rest)
 let handover_mv = 1000*(v_handover - v_rest)
 * idle of the auxiliary devices, which sets how fast they start
-meas tran source_idle find @n.xamp.xma.nsg13_hv_pmos[ids] at=0.95u
-meas tran sink_idle find @n.xamp.xmb.nsg13_hv_nmos[ids] at=0.95u
+meas tran source_idle find @n.xboost.xma.nsg13_hv_pmos[ids] at=0.95u
+meas tran sink_idle find @n.xboost.xmb.nsg13_hv_nmos[ids] at=0.95u
 let aux_source_idle_ua = 1e6*source_idle
 let aux_sink_idle_ua = 1e6*sink_idle
 print undershoot_mv overshoot_mv handover_mv aux_source_idle_ua aux_sink_idle_ua
 set wr_singlescale
 set wr_vecnames
-wrdata output.dat v(vout) v(ad) v(bd) v(x) v(nd) v(xamp.v2)
+* answer time and K come from the post
+let iload = @iload[current]
+let istage = @iload[current] + i(vcap)
+wrdata output.dat v(vout) iload istage v(ad) v(bd) v(x) v(nd) v(xamp.v2)
 .endc
 .end

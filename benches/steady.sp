@@ -7,6 +7,7 @@ jeslar steady state at 15 mA
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_cmp_core.sp
 .include circuits/jeslar_cmp_out.sp
 .include circuits/jeslar_driver.sp

@@ -3,6 +3,7 @@ jeslar load step 0 to 15 mA and back
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_cmp_core.sp
 .include circuits/jeslar_cmp_out.sp
 .include circuits/jeslar_driver.sp
@@ -29,16 +30,12 @@ option method=gear reltol=1e-4 klu
 save v(vout) i(lout) @iload[current]
 tran 1n 23u 0 1n uic
 rusage time
-meas tran vout_settled find v(vout) at=9.95u
-meas tran vout_low min v(vout) from=10u to=14u
-meas tran vout_high max v(vout) from=18u to=22u
 meas tran il_min min i(lout) from=18u to=22u
-let undershoot_mv = 1000*(vout_settled - vout_low)
-let overshoot_mv = 1000*(vout_high - vout_settled)
 let il_min_ma = 1000*il_min
-print undershoot_mv overshoot_mv il_min_ma
+print il_min_ma
 
-* ringing figures come from the post
+* undershoot, overshoot and ringing come from the post, each over the
+* response to both edges
 let vout = v(vout)
 let il = i(lout)
 let iload = @iload[current]

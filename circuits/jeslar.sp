@@ -3,7 +3,8 @@ xbias VIN GND iamp icmp idrv izcd jeslar_bias
 xnet VREF VOUT sense vrefa vrefc vfb GND jeslar_rnet
 
 * linear regulator; its loop-break ports are closed here
-xamp VIN GND vrefa vfb iamp VREF VOUT sense x x nd nd ad ad bd bd jeslar_amp
+xamp VIN GND vrefa vfb iamp VOUT sense x x nd nd nb vt rd jeslar_amp
+xboost VIN GND iamp nb vt VREF VOUT rd ad ad bd bd jeslar_boost
 
 * hysteretic comparator on the replica current
 xcore VIN GND sense vrefc RANGE icmp outp outn jeslar_cmp_core

@@ -1,11 +1,13 @@
 from .waves import (
     Band,
     MeasureError,
+    answer_time,
     band,
     crossings,
     cycle_window,
     edge_delays,
     excursion,
+    extremes,
     highpass,
     read,
     require,
@@ -13,6 +15,7 @@ from .waves import (
     ringing_pp,
     ripple_pp,
     switching_frequency,
+    tracking_rate,
     trip_points,
     window_mean,
 )
@@ -20,11 +23,13 @@ from .waves import (
 __all__ = [
     "Band",
     "MeasureError",
+    "answer_time",
     "band",
     "crossings",
     "cycle_window",
     "edge_delays",
     "excursion",
+    "extremes",
     "highpass",
     "read",
     "require",
@@ -32,6 +37,7 @@ __all__ = [
     "ringing_pp",
     "ripple_pp",
     "switching_frequency",
+    "tracking_rate",
     "trip_points",
     "window_mean",
 ]

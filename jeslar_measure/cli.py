@@ -7,17 +7,20 @@ import numpy as np
 
 from .waves import (
     MeasureError,
+    answer_time,
     loop_margins,
     band,
     crossings,
     cycle_window,
     edge_delays,
     excursion,
+    extremes,
     read,
     require,
     ringing_pp,
     ripple_pp,
     switching_frequency,
+    tracking_rate,
     trip_points,
     window_mean,
 )
@@ -63,9 +66,9 @@ def _first_after(times, moment, what):
     return float(later[0])
 
 
-def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, path=""):
-    if not cutoff > 0 or not after > 0 or not release > 0 or not empty > 0:
-        raise MeasureError("--cutoff, --after, --release and --empty must be positive")
+def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, settle=200e-9, path=""):
+    if not (cutoff > 0 and after > 0 and release > 0 and empty > 0 and settle > 0):
+        raise MeasureError("--cutoff, --after, --release, --empty and --settle must be positive")
     t, vout, il, iload = require(data, ["time", "vout", "il", "iload"], path)
 
     # each load edge spans its 10 to 90 % crossings
@@ -79,6 +82,23 @@ def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, path=""):
     fall_start = _first_after(crossings(t, iload, ninety, -1)[0], rise_end, "falling load edge")
     fall_end = _first_after(crossings(t, iload, ten, -1)[0], fall_start, "end of the falling load edge")
 
+    # the 10 to 90 % span is 80 % of the edge, so each edge begins an eighth
+    # of that span before its 10 % crossing
+    rise_begin = rise_start - (rise_end - rise_start) / 8
+    fall_begin = fall_start - (fall_end - fall_start) / 8
+    settled = window_mean(t, vout, (rise_begin - settle, rise_begin))
+
+    # each edge's part runs until the next edge begins, so the rise after the
+    # step and the dip once the inductor empties after the release both count
+    parts = {"rise": (rise_begin, fall_begin), "fall": (fall_begin, float(t[-1]))}
+    figures = {}
+    for name, window in parts.items():
+        low, high = extremes(t, vout, window)
+        figures[f"undershoot_{name}_mv"] = 1e3 * (settled - low)
+        figures[f"overshoot_{name}_mv"] = 1e3 * (high - settled)
+    figures["undershoot_mv"] = max(figures["undershoot_rise_mv"], figures["undershoot_fall_mv"])
+    figures["overshoot_mv"] = max(figures["overshoot_rise_mv"], figures["overshoot_fall_mv"])
+
     rise = ringing_pp(t, vout, (rise_start, rise_end + after), cutoff)
     fall = ringing_pp(t, vout, (fall_start, fall_end + after), cutoff)
 
@@ -88,12 +108,30 @@ def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, path=""):
     emptied = _first_after(crossings(t, il, empty, -1)[0], fall_end,
                            f"inductor current falling through {empty:g} A")
     return {
+        **figures,
         "ringing_rise_mv": 1e3 * rise,
         "ringing_fall_mv": 1e3 * fall,
         "ringing_mv": 1e3 * max(rise, fall),
         "release_ringing_mv": 1e3 * ripple_pp(t, vout, (emptied, emptied + release)),
         "empty_us": 1e6 * (emptied - fall_end),
     }
+
+
+def output(data, rise, fall, edge, settle=200e-9, path=""):
+    if not (edge > 0 and settle > 0):
+        raise MeasureError("--edge and --settle must be positive")
+    if not rise + edge <= fall:
+        raise MeasureError("the falling edge must start after the rising edge ends")
+    t, vout, iload, istage = require(data, ["time", "vout", "iload", "istage"], path)
+
+    # K over each ramp's second half, in mS/ns (1e6 S/s)
+    figures = {}
+    for name, start, sign in (("rise", rise, 1), ("fall", fall, -1)):
+        rest = window_mean(t, vout, (start - settle, start))
+        figures[f"answer_{name}_ns"] = 1e9 * answer_time(t, iload, istage, start, edge, sign)
+        figures[f"k_{name}_ms_per_ns"] = 1e-6 * tracking_rate(
+            t, vout, istage, (start + edge / 2, start + edge), rest, sign)
+    return figures
 
 
 def comparator(data, split, path=""):
@@ -197,6 +235,16 @@ def parse(argv):
                       help="time in s judged once the inductor has emptied")
     kind.add_argument("--empty", type=float, default=10e-6,
                       help="inductor current in A under which the inductor counts as empty")
+    kind.add_argument("--settle", type=float, default=200e-9,
+                      help="time in s before the rising edge over which the settled output is averaged")
+
+    kind = kinds.add_parser("output", help="answer time and K of the output stage on both load edges")
+    kind.add_argument("file", nargs="?")
+    kind.add_argument("--rise", type=float, required=True, help="start of the rising load edge in s")
+    kind.add_argument("--fall", type=float, required=True, help="start of the falling load edge in s")
+    kind.add_argument("--edge", type=float, required=True, help="length of each load edge in s")
+    kind.add_argument("--settle", type=float, default=200e-9,
+                      help="time in s before each edge over which the rest output is averaged")
 
     kind = kinds.add_parser("comparator", help="trip points, offset, hysteresis and delays")
     kind.add_argument("file", nargs="?")
@@ -227,7 +275,10 @@ def main(argv=None):
             figures = steady(data, arguments.iload, arguments.cycles, path)
         elif arguments.kind == "step":
             figures = step(data, arguments.cutoff, arguments.after, arguments.release,
-                           arguments.empty, path)
+                           arguments.empty, arguments.settle, path)
+        elif arguments.kind == "output":
+            figures = output(data, arguments.rise, arguments.fall, arguments.edge,
+                             arguments.settle, path)
         elif arguments.kind == "comparator":
             figures = comparator(data, arguments.split, path)
         elif arguments.kind == "loop":

@@ -161,9 +161,14 @@ def window_mean(t, v, window):
     return area / (times[-1] - times[0])
 
 
-def ripple_pp(t, v, window):
+def extremes(t, v, window):
     _, values = _clip(t, v, window)
-    return float(values.max() - values.min())
+    return float(values.min()), float(values.max())
+
+
+def ripple_pp(t, v, window):
+    low, high = extremes(t, v, window)
+    return high - low
 
 
 def excursion(t, v, window):
@@ -359,3 +364,49 @@ def loop_margins(frequency, gain_db, phase_deg):
         share = wrapped[index] / (wrapped[index] - wrapped[index + 1])
         gain_margin = min(gain_margin, -(db[index] + share * (db[index + 1] - db[index])))
     return Margins(min(margins), ugf, gain_margin)
+
+
+def answer_time(t, load, stage, start, length, sign=1):
+    # time from the load edge's start until the stage's added current reaches
+    # half the load's; the output capacitor carries the rest until then
+    t, load = _check_pair(t, load)
+    _, stage = _check_pair(t, stage)
+    if sign not in (1, -1):
+        raise MeasureError("sign must be +1 or -1")
+    if not length > 0:
+        raise MeasureError("edge length must be positive")
+    if start < t[0] or start + length > t[-1]:
+        raise MeasureError(f"edge {start:g} to {start + length:g} is outside the record")
+    added_load = sign * (load - np.interp(start, t, load))
+    added_stage = sign * (stage - np.interp(start, t, stage))
+    behind = added_stage - 0.5 * added_load
+    inside = np.flatnonzero((t > start) & (t <= start + length))
+    lagging = inside[behind[inside] < 0]
+    if len(lagging) == 0:
+        raise MeasureError(f"the stage never falls behind the load on the edge at {start:g} s")
+    later = inside[inside > lagging[0]]
+    caught = later[behind[later] >= 0]
+    if len(caught) == 0:
+        raise MeasureError(
+            f"the stage's added current stays under half the load's for {length:g} s "
+            f"after the edge at {start:g} s")
+    index = caught[0]
+    moment = _crossing_times(t, behind, 0.0, np.array([index - 1]))[0]
+    return float(moment - start)
+
+
+def tracking_rate(t, vout, stage, window, rest, sign=1):
+    # K in S/s: the stage's current change over the window divided by the
+    # integral of the output's error over it, since dI/dt = K * error
+    t, vout = _check_pair(t, vout)
+    _, stage = _check_pair(t, stage)
+    if sign not in (1, -1):
+        raise MeasureError("sign must be +1 or -1")
+    times, error = _clip(t, sign * (rest - vout), window)
+    area = float(np.sum(0.5 * (error[1:] + error[:-1]) * np.diff(times)))
+    if not area > 0:
+        raise MeasureError(
+            f"the output does not lag over {window[0]:g} to {window[1]:g} s, so K is undefined")
+    start, end = window
+    change = sign * (np.interp(end, t, stage) - np.interp(start, t, stage))
+    return change / area

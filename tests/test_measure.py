@@ -24,7 +24,7 @@ from jeslar_measure import (
     trip_points,
     window_mean,
 )
-from jeslar_measure.cli import comparator, igamma, main, plain, steady, step
+from jeslar_measure.cli import comparator, igamma, main, output, plain, steady, step
 from jeslar_measure import cli, waves
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -322,6 +322,14 @@ def test_excursion_takes_the_larger_side(sign, reverse):
 # step
 
 STEP = {
+    # the slow dip of 20 mV and the 40 mV stray burst between the edges, then
+    # the 30 mV dip before the inductor empties and the 30 mV rise at the end
+    "undershoot_rise_mv": 20.0,
+    "overshoot_rise_mv": 20.0,
+    "undershoot_fall_mv": 30.0,
+    "overshoot_fall_mv": 30.0,
+    "undershoot_mv": 30.0,
+    "overshoot_mv": 30.0,
     "ringing_rise_mv": 6.0,
     "ringing_fall_mv": 14.0,
     "ringing_mv": 14.0,
@@ -340,8 +348,46 @@ def test_step_file(capsys):
     # the 50 MHz bursts are triangles, whose fundamental the filter trims by 2 %
     for name in ("ringing_rise_mv", "ringing_fall_mv", "ringing_mv"):
         assert result[name] == pytest.approx(STEP[name], rel=0.05), name
-    for name in ("release_ringing_mv", "empty_us"):
+    for name in ("release_ringing_mv", "empty_us", "undershoot_mv", "overshoot_mv",
+                 "undershoot_rise_mv", "overshoot_rise_mv", "undershoot_fall_mv",
+                 "overshoot_fall_mv"):
         assert result[name] == pytest.approx(STEP[name], rel=1e-6), name
+
+
+def excursion_record(edge_dip, after_step, release_rise, empty_dip, settled=1.1):
+    """A load step whose output dips on the edge, rises after it, rises on the
+    release and dips once the inductor empties, each by its own amount in V."""
+    load = [(0.0, 0.0), (1e-6, 0.0), (1.1e-6, 15e-3), (3e-6, 15e-3), (3.1e-6, 0.0), (7e-6, 0.0)]
+    vout = [(0.0, settled), (1e-6, settled), (1.02e-6, settled - edge_dip), (1.3e-6, settled),
+            (1.8e-6, settled + after_step), (2.3e-6, settled),
+            (3e-6, settled), (3.03e-6, settled + release_rise), (3.4e-6, settled),
+            (4.6e-6, settled), (4.62e-6, settled - empty_dip), (4.8e-6, settled), (7e-6, settled)]
+    il = [(0.0, 0.0), (1.5e-6, 0.0), (2.5e-6, 14e-3), (3e-6, 14e-3), (4.6e-6, 0.0), (7e-6, 0.0)]
+    time, (load, vout, il) = make_cases.sample([load, vout, il])
+    return {"time": time, "vout": vout, "il": il, "iload": load}
+
+
+# each order puts the worst of each figure on the other edge
+@pytest.mark.parametrize("edge_dip, after_step, release_rise, empty_dip, undershoot, overshoot", [
+    (0.040, 0.055, 0.030, 0.050, 50.0, 55.0),
+    (0.050, 0.030, 0.055, 0.040, 50.0, 55.0),
+])
+def test_step_excursions_over_both_edges(edge_dip, after_step, release_rise, empty_dip,
+                                         undershoot, overshoot):
+    result = step(excursion_record(edge_dip, after_step, release_rise, empty_dip))
+    assert result["undershoot_rise_mv"] == pytest.approx(1e3 * edge_dip, rel=1e-6)
+    assert result["overshoot_rise_mv"] == pytest.approx(1e3 * after_step, rel=1e-6)
+    assert result["overshoot_fall_mv"] == pytest.approx(1e3 * release_rise, rel=1e-6)
+    assert result["undershoot_fall_mv"] == pytest.approx(1e3 * empty_dip, rel=1e-6)
+    assert result["undershoot_mv"] == pytest.approx(undershoot, rel=1e-6)
+    assert result["overshoot_mv"] == pytest.approx(overshoot, rel=1e-6)
+
+
+def test_step_excursions_from_settled_level():
+    # a settled level of 1.08 V: the figures are taken from it, not from 1.1 V
+    result = step(excursion_record(0.040, 0.020, 0.030, 0.010, settled=1.08))
+    assert result["undershoot_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert result["overshoot_mv"] == pytest.approx(30.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("rise, fall", [(6e-3, 14e-3), (14e-3, 6e-3)])
@@ -399,6 +445,80 @@ def test_step_flat_load():
     data["iload"] = np.zeros_like(data["iload"])
     with pytest.raises(MeasureError, match="never steps"):
         step(data)
+
+
+# output stage answer and K
+
+def test_output_file(capsys):
+    code, out, err = run(capsys, "output", CASES / "output.dat", "--rise", 1e-6,
+                         "--fall", 3e-6, "--edge", 100e-9)
+    assert code == 0, err
+    result = figures(out)
+    assert result == pytest.approx({"answer_rise_ns": 6.0, "k_rise_ms_per_ns": 6.0,
+                                    "answer_fall_ns": 10.0, "k_fall_ms_per_ns": 6.0}, rel=1e-3)
+
+
+def output_record(rise_delay, rise_lag, fall_delay, fall_lag, slope=0.15e-3 / 1e-9,
+                  edge=100e-9, rest=1.1, rise=1e-6, fall=3e-6):
+    """Load ramps of the given slope. The stage's current follows each ramp at
+    the same slope after its own delay, and the output lags its rest level by
+    a constant error over each ramp's second half."""
+    high = slope * edge
+    t = np.arange(0, 4e-6, 0.25e-9)
+    load = np.interp(t, [0, rise, rise + edge, fall, fall + edge, 4e-6], [0, 0, high, high, 0, 0])
+    stage = np.interp(t, [0, rise + rise_delay, rise + rise_delay + edge, fall + fall_delay,
+                          fall + fall_delay + edge, 4e-6], [0, 0, high, high, 0, 0])
+    vout = np.full_like(t, rest)
+    vout[(t > rise + edge / 4) & (t < rise + edge * 1.25)] = rest - rise_lag
+    vout[(t > fall + edge / 4) & (t < fall + edge * 1.25)] = rest + fall_lag
+    return {"time": t, "vout": vout, "iload": load, "istage": stage}
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(3e-9, 7e-9), (7e-9, 3e-9)])
+def test_output_answer_time_each_edge(rise_delay, fall_delay):
+    # a stage that follows the ramp's slope after a delay d reaches half the
+    # load's added current at 2 d
+    result = output(output_record(rise_delay, 0.025, fall_delay, 0.040), 1e-6, 3e-6, 100e-9)
+    assert result["answer_rise_ns"] == pytest.approx(2e9 * rise_delay, rel=1e-3)
+    assert result["answer_fall_ns"] == pytest.approx(2e9 * fall_delay, rel=1e-3)
+
+
+@pytest.mark.parametrize("rise_lag, fall_lag", [(0.025, 0.040), (0.040, 0.025)])
+def test_output_k_each_edge(rise_lag, fall_lag):
+    # the stage's slope over a constant error: 0.15 mA/ns over 25 mV is 6 mS/ns
+    result = output(output_record(3e-9, rise_lag, 5e-9, fall_lag), 1e-6, 3e-6, 100e-9)
+    assert result["k_rise_ms_per_ns"] == pytest.approx(0.15 / rise_lag, rel=1e-3)
+    assert result["k_fall_ms_per_ns"] == pytest.approx(0.15 / fall_lag, rel=1e-3)
+
+
+def test_output_truncated_file(capsys, tmp_path):
+    lines = (CASES / "output.dat").read_text().splitlines()
+    path = tmp_path / "output.dat"
+    path.write_text("\n".join(lines[:12]) + "\n" + lines[12][:-20])
+    code, out, err = run(capsys, "output", path, "--rise", 1e-6, "--fall", 3e-6, "--edge", 100e-9)
+    assert code == 1
+    assert out == ""
+    assert "fields" in err
+
+
+def test_output_stage_never_answers():
+    data = output_record(3e-9, 0.025, 5e-9, 0.025)
+    t = data["time"]
+    data["istage"] = np.where(t < 2e-6, 0.0, data["istage"])
+    with pytest.raises(MeasureError, match="stays under half"):
+        output(data, 1e-6, 3e-6, 100e-9)
+
+
+def test_output_without_lag_has_no_k():
+    data = output_record(3e-9, 0.025, 5e-9, 0.025)
+    data["vout"] = np.full_like(data["vout"], 1.1)
+    with pytest.raises(MeasureError, match="does not lag"):
+        output(data, 1e-6, 3e-6, 100e-9)
+
+
+def test_output_edges_out_of_order():
+    with pytest.raises(MeasureError, match="after the rising edge"):
+        output(output_record(3e-9, 0.025, 5e-9, 0.025), 3e-6, 1e-6, 100e-9)
 
 
 def test_step_missing_column():
@@ -523,6 +643,7 @@ def test_comparator_from_arrays():
     ["step", CASES / "step_truncated.dat"],
     ["step", CASES / "step.dat", "--release", 0],
     ["step", CASES / "missing.dat"],
+    ["output", CASES / "step.dat", "--rise", 1e-6, "--fall", 3e-6, "--edge", 100e-9],
 ])
 def test_bad_input_fails_with_message(capsys, argv):
     code, out, err = run(capsys, *argv)

@@ -9,6 +9,7 @@ jeslar linear regulator at a steady linear current: sense, output admittance and
 .include circuits/jeslar_bias.sp
 .include circuits/jeslar_rnet.sp
 .include circuits/jeslar_amp.sp
+.include circuits/jeslar_boost.sp
 .include circuits/jeslar_power.sp
 
 * supplies and reference
@@ -19,7 +20,8 @@ rref vref0 vref 50
 
 xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
-xamp vin 0 vrefa vfb iamp vref vout sense x x nd nd ad ad bd bd jeslar_amp
+xamp vin 0 vrefa vfb iamp vout sense x x nd nd nb vt rd jeslar_amp
+xboost vin 0 iamp nb vt vref vout rd ad ad bd bd jeslar_boost
 xcap vout 0 cap_cmim w=258.2e-6 l=258.2e-6
 * the top level's wire loads on sense and vout
 csense sense 0 50f

@@ -111,9 +111,28 @@ def step():
         fast += burst(start, pp)
     fast += burst(STEP_EMPTY, STEP_RING, frequency=10e6, length=2e-6)
     fast.append((STEP_END, 0.0))
+    # interpolation needs the breakpoints in time order, and the stray burst
+    # comes between the two edges' bursts
+    fast.sort()
 
     time, (load, il, slow, fast) = sample([load, il, slow, fast])
     return {"time": time, "vout": 1.1 + slow + fast, "il": il, "iload": load}
+
+
+def output(rise_delay=3e-9, fall_delay=5e-9, lag=25e-3, slope=0.15e-3 / 1e-9, edge=100e-9):
+    # load ramps at 1 and 3 us; the stage follows at the ramp's slope after
+    # its delay, and the output lags by a constant error over each ramp
+    high = slope * edge
+    load = [(0.0, 0.0), (1e-6, 0.0), (1e-6 + edge, high), (3e-6, high), (3e-6 + edge, 0.0), (4e-6, 0.0)]
+    stage = [(0.0, 0.0), (1e-6 + rise_delay, 0.0), (1e-6 + rise_delay + edge, high),
+             (3e-6 + fall_delay, high), (3e-6 + fall_delay + edge, 0.0), (4e-6, 0.0)]
+    vout = [(0.0, 1.1)]
+    for start, sign in ((1e-6, -1), (3e-6, 1)):
+        vout += [(start + edge / 4, 1.1), (start + edge / 4 + 1e-9, 1.1 + sign * lag),
+                 (start + 1.25 * edge, 1.1 + sign * lag), (start + 1.25 * edge + 1e-9, 1.1)]
+    vout.append((4e-6, 1.1))
+    time, (load, stage, vout) = sample([load, stage, vout])
+    return {"time": time, "vout": vout, "iload": load, "istage": stage}
 
 
 def comparator():
@@ -168,6 +187,8 @@ def main(folder=HERE):
     # cut inside a row, as a run stopped while writing would leave it
     text = (folder / "steady.dat").read_text()
     (folder / "steady_truncated.dat").write_text(text[: len(text) * 2 // 3].rstrip("\n")[:-20])
+
+    write(folder / "output.dat", output())
 
     lines = (folder / "step.dat").read_text().splitlines()
     (folder / "step_truncated.dat").write_text("\n".join(lines[:20]) + "\n" + lines[20][:-20])

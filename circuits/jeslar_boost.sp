@@ -1,0 +1,65 @@
+.subckt jeslar_boost VIN GND IB NB VT REF VOUT RD AD AG BD BG
+* window detector, vout against ref, 20 uA a side at gm/id near 14 /V;
+* 40 um2 a side, for an offset sigma estimated near 1 mV against the window
+xwt wt NB GND GND sg13_hv_nmos w=36u l=2u ng=8
+xw1 w1 VOUT wt GND sg13_hv_nmos w=40u l=1u ng=4
+xw2 w2 REF wt GND sg13_hv_nmos w=40u l=1u ng=4
+xp1 w1 w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xp2 w2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xc2 n2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+
+* source side: 2 i1 up against i2 down, so the drive pulls ad down only
+* once vout sits a window below ref, nVt ln 2, estimated at 25 mV at tt
+* and 18 mV at slow_cold
+xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
+xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+* clamp holds ad where the auxiliary source idles, 29 uA at tt and 6 to
+* 70 uA over the corners on the output bench; its wells are
+* tied to their sources, because the stack must fit under 1.6 V at slow_cold
+xqi qi NB GND GND sg13_hv_nmos w=2.25u l=2u ng=1
+xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
+xq2 qi qi q1 q1 sg13_hv_pmos w=2u l=0.45u ng=1
+xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
+* slope path: a fall of vout pulls its charge out of ad through a
+* common-gate device, so the gate moves by about 20/4 of the step at once
+xsa AD VT sa GND sg13_hv_nmos w=20u l=0.45u ng=2
+xsas sa NB GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
+* returns the common-gate device's 5 uA to ad, so the clamp's balance and
+* the auxiliary source's idle do not follow the bias current
+xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
+* fast slope path: a second common-gate device at 80 uA, whose input pole
+* on 2 pF sits near 100 MHz, so the auxiliary gate follows about half of a
+* vout change up to the path's own crossover and the path's loop gets the
+* zero that its integrating gate lacks; without it that loop kept 11 to 22
+* degrees at zero load, with it 45 to 59 (loop bench, review item T2)
+xsb AD VT sb GND sg13_hv_nmos w=30u l=0.45u ng=3
+* eight bias units, 5 % wider, since sb sits lower than the bias diode; at
+* 72 um the net current into ad left the auxiliary source 3.6 uA at slow_cold
+xsbs sb NB GND GND sg13_hv_nmos w=76u l=2u ng=16
+xcsb VOUT sb cap_cmim w=36.5e-6 l=36.5e-6
+* returns the 80 uA to ad
+xsbp AD IB VIN VIN sg13_hv_pmos w=80u l=2u ng=16
+* auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
+* most of a 15 mA step; the replica joins mr's drain under the cascode
+xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
+xmar RD AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
+
+* sink side: i1 up against 2 i2 down
+xpc BD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
+xnc BD n2 GND GND sg13_hv_nmos w=20u l=0.45u ng=2
+* clamp holds bd where the auxiliary sink idles, 23 uA at tt and 5 to
+* 40 uA over the corners on the output bench
+xqj q4 IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
+xq4 q4 q4 q3 GND sg13_hv_nmos w=2u l=0.45u ng=1
+xq3 q3 q3 GND GND sg13_hv_nmos w=50u l=0.45u ng=5
+xcn VIN q4 BD GND sg13_hv_nmos w=16u l=0.45u ng=2
+* auxiliary sink, sized for the 13 mA hand-over after a release
+xmb VOUT BG GND GND sg13_hv_nmos w=400u l=0.45u ng=20
+* 0.25 pF from vout onto the sink's gate gives the sink side's loop its
+* proportional term: 56 to 59 degrees at zero load against 21 to 27 without
+* it (loop bench); 0.5 pF gave 100 degrees but 4 mV more release overshoot
+* at slow_cold (step bench)
+xcpb VOUT BD cap_cmim w=12.9e-6 l=12.9e-6
+.ends
