@@ -14,8 +14,11 @@ rref vref0 vref 50
 
 xbias vin 0 iamp icmp idrv izcd jeslar_bias
 xnet vref vout sense vrefa vrefc vfb 0 jeslar_rnet
-xamp vin 0 vrefa vfb iamp vout sense x x nd nd nb vt rd jeslar_amp
-xboost vin 0 iamp nb vt vref vout rd ad ad bd bd jeslar_boost
+* each block draws its supply through its own meter
+vamp vin vina 0
+vboost vin vinb 0
+xamp vina 0 vrefa vfb iamp vout sense x x nd nd nb vt rd jeslar_amp
+xboost vinb 0 iamp nb vt vref vout rd ad ad bd bd jeslar_boost
 * the output stage's current is the load's plus the capacitor's
 xcap vcap 0 cap_cmim w=258.2e-6 l=258.2e-6
 vcap vout vcap 0
@@ -55,7 +58,7 @@ iload vout 0 pwl(0 0 1u 0 1.1u 15m 3u 15m 3.1u 0 4.5u 0 5u 2m 5.1u 2m
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) i(vcap) @iload[current]
+save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) i(vcap) i(vamp) i(vboost) @iload[current]
 + @n.xboost.xma.nsg13_hv_pmos[ids] @n.xboost.xmb.nsg13_hv_nmos[ids]
 tran 0.5n 7.5u 0 1n
 rusage time
@@ -71,7 +74,11 @@ meas tran source_idle find @n.xboost.xma.nsg13_hv_pmos[ids] at=0.95u
 meas tran sink_idle find @n.xboost.xmb.nsg13_hv_nmos[ids] at=0.95u
 let aux_source_idle_ua = 1e6*source_idle
 let aux_sink_idle_ua = 1e6*sink_idle
-print undershoot_mv overshoot_mv handover_mv aux_source_idle_ua aux_sink_idle_ua
+meas tran amp_supply avg i(vamp) from=0.85u to=0.95u
+meas tran boost_supply avg i(vboost) from=0.85u to=0.95u
+let amp_idle_ua = 1e6*amp_supply
+let boost_idle_ua = 1e6*boost_supply
+print undershoot_mv overshoot_mv handover_mv aux_source_idle_ua aux_sink_idle_ua amp_idle_ua boost_idle_ua
 set wr_singlescale
 set wr_vecnames
 * answer time and K come from the post
