@@ -25,7 +25,7 @@ xcl GND qi AD AD sg13_hv_pmos w=16u l=0.45u ng=2
 * common-gate device, so the gate moves by about 20/4 of the step at once
 xsa AD VT sa GND sg13_hv_nmos w=20u l=0.45u ng=2
 xsas sa NB GND GND sg13_hv_nmos w=4.5u l=2u ng=1
-xcsa VOUT sa cap_cmim w=115.5e-6 l=115.5e-6
+xcsa VOUT sa cap_cmim w=75e-6 l=75e-6
 * returns the common-gate device's 5 uA to ad, so the clamp's balance and
 * the auxiliary source's idle do not follow the bias current
 xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
@@ -38,13 +38,43 @@ xsb AD VT sb GND sg13_hv_nmos w=30u l=0.45u ng=3
 * eight bias units, 5 % wider, since sb sits lower than the bias diode; at
 * 72 um the net current into ad left the auxiliary source 3.6 uA at slow_cold
 xsbs sb NB GND GND sg13_hv_nmos w=76u l=2u ng=16
-xcsb VOUT sb cap_cmim w=36.5e-6 l=36.5e-6
+xcsb VOUT sb cap_cmim w=32.7e-6 l=32.7e-6
 * returns the 80 uA to ad
 xsbp AD IB VIN VIN sg13_hv_pmos w=80u l=2u ng=16
 * auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
 * most of a 15 mA step; the replica joins mr's drain under the cascode
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40
 xmar RD AG VIN VIN sg13_hv_pmos w=40u l=0.45u ng=2
+
+* fast source
+* trigger bias of its own: on vt the gate sagged by 30 mV within 30 ns of
+* an edge, because the amplifier's common-gate sources follow vout down
+xfb fb IB VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
+xfbd fb fb GND GND sg13_hv_nmos w=1u l=2u ng=1
+xcfb fb GND cap_cmim w=25.8e-6 l=25.8e-6
+* level detector: 10 pF holds fa at vout's filtered level, so the 2 to 3 uA
+* common-gate device grows about e-fold per 30 mV of dip at slow_cold
+xfa ta fb fa GND sg13_hv_nmos w=20u l=0.45u ng=2
+xfas fa NB GND GND sg13_hv_nmos w=2.8u l=2u ng=1
+xcfa VOUT fa cap_cmim w=81.6e-6 l=81.6e-6
+* ta load: twice the detector's idle, 50 kohm to the diode; the surplus
+* sets ta about 0.1 V above tr, the window of the trigger
+xtr tr tr VIN VIN sg13_hv_pmos w=4u l=0.45u ng=1
+xtrs tr NB GND GND sg13_hv_nmos w=4.5u l=2u ng=1
+xtl ta tr VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1
+xrt ta tr GND rppd w=1e-6 l=192e-6 b=0
+* class-ab drive: 2.5 uA sink holds ua low at rest, then 4 x ua into fg
+xua ua ta VIN VIN sg13_hv_pmos w=16u l=0.45u ng=1
+xuas ua NB GND GND sg13_hv_nmos w=2.25u l=2u ng=1
+xuad ua ua GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xdna fg ua GND GND sg13_hv_nmos w=4u l=0.45u ng=1
+* fast source mirrors the fg diode at 25, so it turns off with its drive
+* and does not hold vout up after the edge; a current-source pull-up on fg
+* left it on for 15 ns and the output rang
+xfgd fg fg VIN VIN sg13_hv_pmos w=6.4u l=0.45u ng=1
+* 160 um: 2 mA with fg at 0.3 V, 4 mA at 0 V, slow_cold
+xmf VOUT fg VIN VIN sg13_hv_pmos w=160u l=0.45u ng=8
+xmfr RD fg VIN VIN sg13_hv_pmos w=8u l=0.45u ng=1
 
 * sink side: i1 up against 2 i2 down
 xpc BD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
