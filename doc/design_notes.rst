@@ -696,3 +696,158 @@ switch_resistance_p row had no value there; signoff counts a row that
 errors at one corner as not caught (clean-clone run of 07:14 UTC). The
 fault now draws Mp with half its fingers, 6.5 to 8.0 ohm at the three
 corners, which every run measures.
+
+Step figures over both edges
+----------------------------
+
+The step bench took the undershoot over the rising edge and the overshoot
+over the release only, so two excursions that a load sees were never
+judged. A slow_cold run with the output stage's inner nodes saved
+(``signoff sim signoff/jeslar.toml step --corner slow_cold``, schematic with
+the extracted core, before the third round) shows them: VOUT dips 88.1 mV
+on the rising edge, then rises 51.1 mV above its settled value about
+500 ns later, rises 79.3 mV on the release, and dips 55.6 mV when the
+zero-current detector opens Mn 1.3 us after it. At the +51 mV point
+stage 2's output has wound up from 0.285 to 0.486 V during the dip, X sits
+at 0.29 V, MP carries 14.7 mA while the inductor carries 1.9 mA, and the
+auxiliary sink takes 1.5 mA against it. Both figures are now taken by the
+bench's post over the whole response to both edges, from the output's mean
+over the 200 ns before the rising edge, and each edge's part is printed
+(``undershoot_rise_mv``, ``overshoot_rise_mv``, ``undershoot_fall_mv``,
+``overshoot_fall_mv``). The synthetic step case of the tests had its
+breakpoints out of time order, so its stray burst between the edges was
+lost in the interpolation; the case is now sorted.
+
+Output stage, third round
+-------------------------
+
+The output bench now prints, for each load edge, the time from the edge's
+start until the stage's added current reaches half the load's
+(``answer_rise_ns``, ``answer_fall_ns``) and K over the ramp's second half
+(``k_rise_ms_per_ns``, ``k_fall_ms_per_ns``, in mS/ns, that is 1e6 S/s),
+with the stage's current taken as the load's plus the output capacitor's,
+and each block's supply current at rest. Before the third round the bench
+gave at slow_cold, tt and fast_hot an answer of 11.5, 10.5 and 9.7 ns,
+K of 2.32, 2.59 and 2.81 mS/ns on the rising edge, a release answer of
+6.5, 5.5 and 4.6 ns, and an idle of 165, 251 and 374 uA in the enhancement
+path, against 5 ns, 6 mS/ns and 130 uA. Three of the candidate mechanisms
+were built on separate copies of the netlist and compared on the output
+bench at slow_cold (schematic). The figures below are that bench's
+undershoot and overshoot, which are not the step rows.
+
+Attempt 1, slope path with a current gain. 0.5 pF from VOUT fed a
+flipped-voltage-follower input idling at a few uA, whose current was
+mirrored 1:1 against an offset sink and then about 30 times onto the
+auxiliary source's gate; a 5 uA pair against VOUT filtered by 100 kohm and
+10 pF held the path on outside the window. A first version with a PMOS
+input diode at 0.5 uA gave the gate only 45 uA, because the input's time
+constant on the coupling capacitor was about 25 ns (undershoot 313 to
+662 mV with the sink side's current source wrong). With the threshold
+before the gain, a filter resistor of 10 kohm or more left the operating
+point to the transient fallback, whose filtered level started 30 to 70 mV
+away from VOUT, so both auxiliary devices rested fully on and fought
+(16.5 and 33.8 mA). A linear mirror can't give a trigger near 3 mV/ns, a
+1 mA peak and a few uA of idle at once: an offset that forms the window
+after the gain costs about 45 uA a side. Not kept.
+
+Attempt 2, window detector with adaptive bias. An NMOS pair on each side
+compared VOUT shifted by 8 mV with VOUT filtered through 250 kohm and 4 pF,
+its tail eight times a diode fed with the rectified difference of the two
+branches, so the tail stayed at 5 uA inside the window. Feedback of the
+firing side alone latched at a loop gain above 2, and the bang-bang drive
+that followed made a limit cycle with 17 mA bursts. The final version gave
+87.6 mV and 68.6 mV, answers of 11.7 and 6.4 ns and K of 3.80 and
+3.45 mS/ns, with the path idling at 48, 93 and 174 uA at the three
+corners, but the whole-circuit step at slow_cold dipped 98.1 mV on the
+edge and rose 103.6 mV on the release, and the ripple at 15 mA and tt rose
+to 74.2 mV. The tail needs VOUT 40 to 80 mV low and 12 to 15 ns to grow
+from a few uA, so the trigger, not the drive, limits it. Not kept.
+
+Attempt 3, two-speed source. A 160 um PMOS with its own 8 um replica into
+the replica's cascode stands beside the 800 um auxiliary source. A
+common-gate NMOS at 2.8 uA, whose source is held at VOUT's level through
+10 pF, pulls its load node down once VOUT falls; the node's load is twice
+the detector's idle through 50 kohm to a diode, which sets a window of
+about 0.1 V at that node. A class-AB chain (a PMOS whose sink idles at
+2.5 uA, then an NMOS four times wider) pulls on a PMOS diode that the fast
+source mirrors 25 times, so the source turns off with its drive. A
+current-source pull-up on the fast gate in place of the diode left the
+source on for 15 ns and the output rang; the common-gate bias line shared
+with the amplifier sagged by 30 mV within 30 ns of an edge, so the detector
+has its own. The bench gave 71.2 mV (88.6 before), but the answer stayed
+at 10.8 ns and K at 2.25 mS/ns, since the detector's node at 2 to 10 uA
+fires about 9 ns into the edge. With it the enhancement path's source
+loop fell from 45.3 to 44.3 degrees at zero load and slow_cold, under its
+row; 2.5 pF on the fast slope path gave 42.1 degrees, and 1.6 pF 45.0.
+The slope path's capacitor was cut from 20 to 8.4 pF, which gives 45.2
+degrees and 77.2 mV. This is the version kept.
+
+The whole-circuit step with it (``signoff sim signoff/jeslar.toml step``,
+schematic with the extracted core) dips 71.4, 76.3 and 70.6 mV at tt,
+slow_cold and fast_hot, against 82.0, 88.1 and 78.8 mV before; the
+overshoot stays at 79.1, 79.1 and 69.8 mV on the release, and the rise
+after the rising edge is 40.1, 52.2 and 42.3 mV. The dip when the inductor
+empties is 39.9, 46.4 and 38.7 mV. Ringing above 30 MHz after the edges rose
+from 34.0, 29.8 and 28.8 to 41.5, 38.5 and 43.5 mV, since the fast source
+fires as a burst, and release_ringing is 54.0, 69.3 and 9.2 mV. The
+output bench gives 10.3 to 10.8 ns and 1.98 to 2.59 mS/ns over the three
+corners, with the path idling at 174, 264 and 391 uA; the quiescent
+current at tt is 786.7 uA, 12.5 uA more than before.
+
+Analysis. The dip of a ramp r = 0.15 mA/ns on 100 pF is about
+r·t_a²/(2C) + r/K. A step passes the slope of steady switching at the band
+edge (2.4 mV/ns) about 3 ns into the edge, and the attacked gate needs
+its first charge within about 1 ns of the trigger, so t_a can't be much
+under 4 to 5 ns, which costs 12 to 19 mV. K of an integrating drive is
+the drive's transconductance above the window times g_m/C_g of the device
+it moves; for the 800 um source at a few mA g_m/C_g is near 6e9 1/s, so
+K = 6 mS/ns asks for about 1 mS of drive, 25 uA for each 25 mV past the
+window, which a class-AB drive gives within a few uA of idle. The budget
+therefore allows about 19 + 25 = 44 mV before ringing and corner spread,
+within the 800 uA row. None of the three attempts reached the trigger
+time that this assumes. Each detector idles at 2 to 10 uA, and its
+output node, of about 0.1 pF with the gate it drives, must swing about
+0.3 V before the drive acts, which at 3 uA is an estimated 10 ns after
+VOUT crosses the window; the measured answers stay at 10 to 11 ns. A
+trigger at 3 ns
+needs either a detector whose output node is low-impedance at rest (tens
+of uA, which the idle budget only allows once the path's present 80 uA
+fast slope path is replaced), or a lead from the edge itself. The rows
+stay unmet with the figures above; the next step is to fold the fast slope
+path's current into the detector of attempt 3.
+
+Sink loop margin, gate damping
+------------------------------
+
+The sink loop's margin is set by the pole of MN's gate, about 4.5 pF of
+gate on the ratio device's 1/g_m in parallel with the 2 kohm and 10 pF
+damping branch, against a crossover of 30 to 60 MHz. The damping branch was
+varied on the loop bench at 1, 5 and 14.5 mA sinking (schematic, tt, the
+worst of the other two corners where run): 2 kohm and 10 pF (today) 38.0,
+25.5 and 50.4 degrees; 1 kohm and 20 pF 57.7, 41.6 and 60.1; 500 ohm and
+20 pF 52.7, 52.0 and 66.3 (47.6 at 1 mA, slow_cold; 51.4 at 5 mA,
+fast_hot); 500 ohm and 10 pF 35.4, 39.7 and 57.0; 500 ohm and 5 pF 20.0,
+25.3 and 46.4; 300 ohm and 5 pF 15.1, 19.7 and 41.1; 4 kohm and 10 pF
+21.1, 15.0 and 44.2. Only 500 ohm with 20 pF holds 45 degrees everywhere,
+but the larger capacitance slows MN's turn-on after a release: the
+whole-circuit step at slow_cold rose 94.6 mV on the release against 79.3 mV,
+with 48.7 mV of ringing after the falling edge against 27.1 mV, and the dip
+when the inductor empties moved only from 55.6 to 51.2 mV. The overshoot
+row binds the specification and loop_sinking is the project's own, so the
+2 kohm and 10 pF branch is kept and loop_sinking stays pending. The
+regulated diode of the plan was not built: a source follower inside the
+diode's loop puts the ratio device's drain a V_GS above MN's gate, about
+1.45 V at slow_cold, above the excess detector's node that feeds it, and
+by an estimate of its two poles the follower's pole on MN's gate needs
+about 17 pF at the diode's drain to hold the diode's own loop at the
+14.5 mA end, the capacitance that slowed MN above.
+
+Loop node sets and the fast source
+----------------------------------
+
+With the fast source in place the loop bench's operating point at zero
+load and slow_cold failed ("timestep too small" in the transient fallback),
+while the other 23 runs converged from the old node sets. The script's
+input was bootstrapped once with every node from the 0.5 mA run at
+slow_cold in the zero-load block, and ``make loop-nodesets`` then wrote
+the file from 24 runs that reached their operating points directly.

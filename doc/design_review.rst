@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before any circuit was
 designed, and reviewed again when the output stage and the zero-current
 detector were built (R and Z rows), when the first whole-circuit netlist
-ran (L rows) and when the output stage was split by function (T rows). Each fault below was shown with a concrete case. The
+ran (L rows), when the output stage was split by function (T rows), when
+the split stage had landed (S rows) and when the third round of the output
+stage, the modes and the trim were planned (U rows). Each fault below was shown with a concrete case. The
 last column names the bench and row of ``signoff/jeslar.toml`` that covers
 it; a row that is not met yet is listed in ``signoff/pending`` with its
 figure.
@@ -234,6 +236,93 @@ figure.
      - 1 mA sinking. The 120:1 diode at MN's gate puts a pole of 7 to 9 MHz
        on MN's gate, and a follower would move MN's standing current.
      - Not built. MN's standing current is still set by a ratio current
-       into its diode (R11).
+       into its diode (R11). A follower inside the diode's loop would put
+       the diode's drain above the node that feeds it at slow_cold, and
+       the damping that holds 45 degrees (500 ohm and 20 pF) raised the
+       release overshoot by 15 mV (design notes, sink loop margin).
      - loop at 1, 5 and 14.5 mA sinking (``loop_sinking``, pending);
        ``mn_standing`` over the igamma samples.
+   * - S1
+     - high
+     - 0 to 15 mA in 100 ns, slow_cold. No device answers for 8 ns, VOUT
+       bottoms 88 mV low at 16 ns and then rides the ramp about 63 mV low
+       (K near 2.4e6 S/s).
+     - A fast source of 160 um beside the auxiliary source, fired by a
+       common-gate level detector on VOUT's filtered level through a
+       class-AB drive, with its own 1:20 replica. The dip is 71.4 to
+       76.3 mV; the answer stays near 10 ns, so the row is still missed.
+     - output bench (``answer_rise_ns``, ``k_rise_ms_per_ns`` at every
+       corner); step (``undershoot``, pending).
+   * - S2
+     - high
+     - same step, after the edge. VOUT rises 51 mV above its settled value
+       while the auxiliary sink fights MP, because stage 2 wound up during
+       the dip; no row saw it.
+     - Undershoot and overshoot are taken over the whole response to both
+       edges, each edge's part printed, with short tests of the windows.
+       Stage 2 is not yet kept from winding up (40.1 to 52.2 mV after the
+       edge).
+     - step (``undershoot``, ``overshoot``, both pending, over both edges);
+       ``tests/test_measure.py`` excursion cases.
+   * - S3
+     - high
+     - release from 15 mA, slow_cold. The sink side starts late (+76 mV),
+       and when the inductor empties MN takes 20 ns to let go
+       (release_ringing 72 mV).
+     - Open. The sink side's attack is unchanged; the dip when the
+       inductor empties is 38.7 to 46.4 mV with the fast source.
+     - step (``overshoot``, ``release_ringing``, pending); output bench
+       (``answer_fall_ns``, ``k_fall_ms_per_ns``); loop at 1, 5 and
+       14.5 mA sinking (``loop_sinking``, pending).
+   * - S4
+     - high
+     - start-up at zero load, slow_cold. VOUT overshoots to 1.25 V, the
+       buck pumps the inductor into an unloaded output and VOUT dips to
+       1.011 V when it empties.
+     - Open; comes with the enable and start-up modes.
+     - listed in ``signoff/pending`` (``enable_and_quiet_modes``).
+   * - S5
+     - medium
+     - start-up figure. A bias that never starts gives 0 us and passes.
+     - Open; comes with the enable and start-up modes.
+     - listed in ``signoff/pending`` (``enable_and_quiet_modes``).
+   * - U1
+     - high
+     - 0 to 15 mA in 100 ns. A trigger quiet in steady switching fires
+       about 3 ns into a step, so the first answer can't come before
+       about 5 ns.
+     - The window is referred to VOUT's own filtered level, and the fast
+       source's gate is charged by a class-AB drive. The detector still
+       fires about 9 ns into the edge (design notes, output stage, third
+       round).
+     - output bench answer time and K at every corner; step
+       (``undershoot``, pending).
+   * - U2
+     - high
+     - zero load, tt. The regulated diode and the attack's drives would
+       take the quiescent current over 800 uA.
+     - The quiescent current is 786.7 uA at tt with the fast source; the
+       regulated diode is not built. The idle current is printed at every
+       corner.
+     - idle (``quiescent`` at tt, ``idle_current`` at every corner).
+   * - U3
+     - high
+     - EN rising with VIN and VREF present. A 1.1 V error step through an
+       outer loop at a damping of 0.5 overshoots near 1.28 V.
+     - Open; comes with the enable mode and its soft-start.
+     - listed in ``signoff/pending`` (``enable_and_quiet_modes``).
+   * - U4
+     - high
+     - trim, fast_hot, 3 mA band. A reference tap would move both trips
+       against a fixed hysteresis, leaving the lower trip near ground.
+     - Open; comes with the trim, which chooses a tap of R_m for the
+       comparator's gate.
+     - listed in ``signoff/pending`` (``trim``).
+   * - U5
+     - medium
+     - CI time. A trim search of four runs a sample and code would add
+       about 150 runs.
+     - Open; comes with the trim, which computes each code from one run
+       at 27 degrees C and checks it with one run at the corner.
+     - listed in ``signoff/pending`` (``trim``); the README's bench
+       table.
