@@ -48,6 +48,54 @@ SPREAD = [
 ]
 
 
+# the output bench's and the step bench's figures: bench, name, parameter, unit
+STEP_ROWS = [
+    ("output", "answer_rise_ns", "stage's answer to a 0 to 15 mA ramp, half the load's current", "ns"),
+    ("output", "k_rise_ms_per_ns", "K over the rising ramp's second half", "mS/ns"),
+    ("output", "answer_fall_ns", "stage's answer to a 15 to 0 mA ramp, half the load's current", "ns"),
+    ("output", "k_fall_ms_per_ns", "K over the falling ramp's second half", "mS/ns"),
+    ("output", "amp_idle_ua", "amplifier supply current at zero load", "uA"),
+    ("output", "boost_idle_ua", "enhancement path supply current at zero load", "uA"),
+    ("step", "undershoot_rise_mv", "whole circuit, dip on the rising edge", "mV"),
+    ("step", "overshoot_rise_mv", "whole circuit, rise after the rising edge", "mV"),
+    ("step", "overshoot_fall_mv", "whole circuit, rise on the release", "mV"),
+    ("step", "undershoot_fall_mv", "whole circuit, dip after the release", "mV"),
+]
+
+
+def bench_figures(runs_folder, bench, corners):
+    # every figure a bench's run printed at each corner, from its log and its post's
+    found = {}
+    for corner in corners:
+        folder = runs_folder / bench / corner
+        if not (folder / "run.log").is_file():
+            raise ResultsError(f"{folder / 'run.log'}: no such file, run signoff first")
+        figures = {}
+        for name in ("run.log", "post.log"):
+            if (folder / name).is_file():
+                for line in (folder / name).read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        figures[match[1]] = float(match[2])
+        found[corner] = figures
+    return found
+
+
+def step_table(runs_folder, corners):
+    figures = {bench: bench_figures(runs_folder, bench, corners) for bench in ("output", "step")}
+    rows = []
+    for bench, name, parameter, unit in STEP_ROWS:
+        cells = []
+        for corner in corners:
+            value = figures[bench][corner].get(name)
+            if value is None:
+                raise ResultsError(f"the {bench} bench printed no {name} at {corner}")
+            cells.append(f"{value:.4g}")
+        rows.append([parameter, unit, *cells, "schematic" if bench == "output"
+                     else "schematic, jeslar_cmp_core extracted"])
+    return grid(["Parameter", "Unit", *corners, "Source"], rows)
+
+
 def made_at(path):
     made = datetime.datetime.fromtimestamp(path.stat().st_mtime, tz=datetime.timezone.utc)
     return f"{made:%Y-%m-%d %H:%M} UTC"
@@ -157,6 +205,7 @@ def main():
         text = replace(text, "model-figures", figures, what)
         text = replace(text, "model-parameters", parameters, what)
         text = replace(text, "model-spread", spread, what)
+        text = replace(text, "load-step", step_table(runs / "spec", corners), what)
         datasheet.write_text(text)
     except ResultsError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)

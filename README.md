@@ -11,14 +11,18 @@ regulator only carries a band of current around I_gamma. The RANGE pin sets
 that band to 3 mA (0) or 1 mA (VIN). Every device is sg13_hv.
 
 The linear regulator's output stage is split by function. A small-signal
-stage (pass device MP with its sense loop through X, and the sink device MN)
-holds the loop margins. A transient-enhancement path compares VOUT with
-VREF and, once VOUT leaves a window of about 25 mV, drives an auxiliary
-source and an auxiliary sink of its own; the auxiliary source has its own
-1:20 replica into R_m, so the comparator sees the whole linear current.
-Each auxiliary gate also follows VOUT directly (a fast common-gate path
-onto the source's gate, 0.25 pF onto the sink's), which damps the path's
-own loops.
+stage in `jeslar_amp` (pass device MP with its sense loop through X, and
+the sink device MN) holds the loop margins. The transient-enhancement path
+is a cell of its own, `jeslar_boost`. It compares VOUT with VREF and, once
+VOUT leaves a window of about 25 mV, drives an auxiliary source and an
+auxiliary sink; the auxiliary source has its own 1:20 replica into R_m, so
+the comparator sees the whole linear current. Each auxiliary gate also
+follows VOUT directly (a fast common-gate path onto the source's gate,
+0.25 pF onto the sink's), which damps the path's own loops. Beside the
+auxiliary source a fast 160 um source, with its own replica, carries the
+first milliamperes of a load step: a common-gate detector whose source
+follows VOUT through 10 pF fires it through a class-AB drive once VOUT
+falls past a window below its own recent level.
 While the zero-current latch holds both power switches off, LX is damped to
 VOUT through a PMOS switch and 3 kohm.
 
@@ -230,7 +234,7 @@ when the run could not start or its report can't be read.
 
 | path | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, and the top `jeslar` |
+| `circuits/` | one SPICE subcircuit a block (the enhancement path in `jeslar_boost.sp`), and the top `jeslar` |
 | `benches/` | the ngspice decks that signoff runs, and `board.sp` with the pads, bond wires and inductor |
 | `jeslar_measure/` | waveform measurements the decks' post scripts call |
 | `model/` | the behavioural model and its bench (`python3 -m model.bench`); its block decks are in `benches/model/` |
