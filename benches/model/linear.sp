@@ -46,11 +46,11 @@ itest vout 0 dc 0 ac 1
 .nodeset v(vout)=1.10 v(x)={0.89+2.25*(vdd-1.6)} v(nd)={0.63-1.26*(vdd-1.6)}
 .nodeset v(xamp.v2)={0.29+0.95*(vdd-1.6)} v(xamp.cz)={0.86-0.47*(vdd-1.6)}
 .nodeset v(xamp.xr)={0.89+2.25*(vdd-1.6)}
-.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xamp.q1)={0.94+2.29*(vdd-1.6)}
-.nodeset v(xamp.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
-.nodeset v(xamp.q3)={0.65-1.10*(vdd-1.6)} v(xamp.q4)={1.51-1.96*(vdd-1.6)}
-.nodeset v(xamp.w1)={0.76+1.88*(vdd-1.6)} v(xamp.w2)={0.76+1.88*(vdd-1.6)}
-.nodeset v(xamp.n2)={0.80-0.75*(vdd-1.6)} v(xamp.sa)={0.26+0.99*(vdd-1.6)}
+.nodeset v(ad)={0.94+2.29*(vdd-1.6)} v(xboost.q1)={0.94+2.29*(vdd-1.6)}
+.nodeset v(xboost.qi)={0.10+3.09*(vdd-1.6)} v(bd)={0.63-0.97*(vdd-1.6)}
+.nodeset v(xboost.q3)={0.65-1.10*(vdd-1.6)} v(xboost.q4)={1.51-1.96*(vdd-1.6)}
+.nodeset v(xboost.w1)={0.76+1.88*(vdd-1.6)} v(xboost.w2)={0.76+1.88*(vdd-1.6)}
+.nodeset v(xboost.n2)={0.80-0.75*(vdd-1.6)} v(xboost.sa)={0.26+0.99*(vdd-1.6)}
 .nodeset v(iamp)={0.55+1.26*(vdd-1.6)} v(izcd)={0.55+1.26*(vdd-1.6)}
 .nodeset v(icmp)={0.54+1.24*(vdd-1.6)} v(idrv)={0.54+1.24*(vdd-1.6)}
 .nodeset v(xbias.ng)={0.86-0.47*(vdd-1.6)} v(xbias.pg)={0.54+1.28*(vdd-1.6)}
