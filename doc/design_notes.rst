@@ -812,7 +812,7 @@ VOUT crosses the window; the measured answers stay at 10 to 11 ns. A
 trigger at 3 ns
 needs either a detector whose output node is low-impedance at rest (tens
 of uA, which the idle budget only allows once the path's present 80 uA
-fast slope path is replaced), or a lead from the edge itself. The rows
+fast slope path is replaced), or a slope term from the edge itself. The rows
 stay unmet with the figures above; the next step is to fold the fast slope
 path's current into the detector of attempt 3.
 
@@ -852,8 +852,8 @@ input was bootstrapped once with every node from the 0.5 mA run at
 slow_cold in the zero-load block, and ``make loop-nodesets`` then wrote
 the file from 24 runs that reached their operating points directly.
 
-Fast sink and a lead on the fast source's detector
---------------------------------------------------
+Fast sink and a slope term on the fast source's detector
+--------------------------------------------------------
 
 Two further changes to the enhancement path were built on copies of the
 netlist and run on the output bench (schematic) and the whole-circuit step
@@ -861,7 +861,7 @@ at slow_cold. Neither is in the netlist yet.
 
 A fast sink, the complement of the fast source: a common-gate PMOS at
 1 uA with its gate on ground and its source held at VOUT's level through
-10 pF, a 100 kohm window load and 0.2 pF of lead from VOUT onto its output,
+10 pF, a 100 kohm window load and 0.2 pF from VOUT onto its output as a slope term,
 a class-AB drive (a PMOS held at the rail at rest by 2.5 uA, then eight
 times its current into a diode) and an 80 um NMOS that mirrors the diode
 33 times, with a bias line of its own filtered by 1 pF. The output bench's
@@ -873,7 +873,7 @@ against 52.2 mV, with the dip when the inductor empties unchanged
 load and slow_cold, and the quiescent current at tt was 792.0 uA. A chain
 gain of 50 made the fast sink's own loop cycle (117 mV at slow_cold), and
 a 1.5 uA pull-up left the drive at the edge of conduction, so the loop
-bench's operating point failed at 7 of 8 loads. The lead first reached the
+bench's operating point failed at 7 of 8 loads. The slope term first reached the
 auxiliary source's loop through the shared bias gates (44.6 degrees),
 which the sink's own bias line cured. The sink fires 10 to 15 ns into the
 edge, so the release's answer (6.5 ns, set by the pass device) and K did
@@ -881,7 +881,7 @@ not move. It was not run through the step at tt and fast_hot or the
 ripple at 15 mA before the closing run, so it waits for the next change
 to the netlist.
 
-A lead on the fast source's detector: a second common-gate NMOS at 8 uA
+A slope term on the fast source's detector: a second common-gate NMOS at 8 uA
 whose source follows VOUT through 2 pF, with its rest current returned by
 a replica. The output bench's answer fell from 10.8, 10.3 and 9.5 to 9.4,
 8.9 and 8.1 ns, but the undershoot rose from 77.2, 73.2 and 71.7 to 78.6,
@@ -890,7 +890,7 @@ source sees less error and ramps more slowly, and the fast source
 saturates near 3.5 mA, so the dip moves to about 57 ns, where K decides
 it. Higher drive gain made the fast source's own loop ring with a period
 of about 8 ns and fire in steady switching at the band edge, and paying
-for the lead with 10 uA of the fast slope path cut the enhancement
+for the slope term with 10 uA of the fast slope path cut the enhancement
 margin to 42.7 degrees. Not kept. Both results point at K, not the
 trigger, as what now sets the dip; K of 6 mS/ns needs the auxiliary
 source's drive to grow with the error once the fast source has answered.
