@@ -68,9 +68,9 @@ option method=gear reltol=1e-4 rshunt=1e12
 * its replica, the subtraction, the cascode into r_m, and the two sinks
 save v(vout) v(sense) v(vrefc)
 + @n.xamp.xmp.nsg13_hv_pmos[ids] @n.xamp.xmr.nsg13_hv_pmos[ids]
-+ @n.xamp.xma.nsg13_hv_pmos[ids] @n.xamp.xmar.nsg13_hv_pmos[ids]
++ @n.xboost.xma.nsg13_hv_pmos[ids] @n.xboost.xmar.nsg13_hv_pmos[ids]
 + @n.xamp.xmsub.nsg13_hv_nmos[ids] @n.xamp.xmc.nsg13_hv_pmos[ids]
-+ @n.xamp.xmn.nsg13_hv_nmos[ids] @n.xamp.xmb.nsg13_hv_nmos[ids]
++ @n.xamp.xmn.nsg13_hv_nmos[ids] @n.xboost.xmb.nsg13_hv_nmos[ids]
 let step = iload/8
 dc iload 0 $&iload $&step
 let last = length(v(vout)) - 1
@@ -80,12 +80,12 @@ if last < 8
 end
 let i_mp = @n.xamp.xmp.nsg13_hv_pmos[ids][$&last]
 let i_mr = @n.xamp.xmr.nsg13_hv_pmos[ids][$&last]
-let i_ma = @n.xamp.xma.nsg13_hv_pmos[ids][$&last]
-let i_mar = @n.xamp.xmar.nsg13_hv_pmos[ids][$&last]
+let i_ma = @n.xboost.xma.nsg13_hv_pmos[ids][$&last]
+let i_mar = @n.xboost.xmar.nsg13_hv_pmos[ids][$&last]
 let i_sub = @n.xamp.xmsub.nsg13_hv_nmos[ids][$&last]
 let i_sense = @n.xamp.xmc.nsg13_hv_pmos[ids][$&last]
 let i_mn = @n.xamp.xmn.nsg13_hv_nmos[ids][$&last]
-let i_mb = @n.xamp.xmb.nsg13_hv_nmos[ids][$&last]
+let i_mb = @n.xboost.xmb.nsg13_hv_nmos[ids][$&last]
 let v_out = v(vout)[$&last]
 let v_sense = v(sense)[$&last]
 let v_refc = v(vrefc)[$&last]
