@@ -852,6 +852,20 @@ input was bootstrapped once with every node from the 0.5 mA run at
 slow_cold in the zero-load block, and ``make loop-nodesets`` then wrote
 the file from 24 runs that reached their operating points directly.
 
+Model bench's operating point with the fast source
+--------------------------------------------------
+
+The clean-clone CI run after the enhancement path moved into jeslar_boost
+failed on model_fsw at slow_cold (both ranges): the dc sweep to 2 mA
+converged, but the ac and noise runs, which find their own operating point
+at 2 mA from the node sets, fell back to ngspice's transient operating
+point, which the model bench refuses. The node sets were those of zero
+load, where x sits at 0.89 V; at 2 mA and slow_cold the sweep's last step
+has x at 0.67 V, rd at 1.16 V (0.95 V at zero load) and the feedback node
+dn2 at 0.92 V (0.70 V). The node sets of x, rd and dn2 now follow iload,
+and those of the fast source's nodes are taken from the loop bench's zero-
+load node sets; at slow_cold the ac and noise runs then converge directly.
+
 Fast sink and a slope term on the fast source's detector
 --------------------------------------------------------
 
