@@ -55,42 +55,43 @@ that is not met is listed with its reason and best figure in
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| vout_low | min 1.067 | V | 1.085 | 1.084 | 1.085 | met | schematic, jeslar_cmp_core extracted |
-| vout_high | max 1.133 | V | 1.111 | 1.111 | 1.109 | met | schematic, jeslar_cmp_core extracted |
-| undershoot | max 60 | mV | 81.99 | 88.07 | 78.81 | pending | schematic, jeslar_cmp_core extracted |
-| overshoot | max 60 | mV | 79.18 | 79.25 | 69.76 | pending | schematic, jeslar_cmp_core extracted |
-| ripple | max 30 | mV | 23.6 | 24.85 | 23.74 | met | schematic, jeslar_cmp_core extracted |
+| vout_low | min 1.067 | V | 1.086 | 1.085 | 1.086 | met | schematic, jeslar_cmp_core extracted |
+| vout_high | max 1.133 | V | 1.111 | 1.112 | 1.109 | met | schematic, jeslar_cmp_core extracted |
+| undershoot | max 60 | mV | 71.35 | 76.26 | 70.65 | pending | schematic, jeslar_cmp_core extracted |
+| overshoot | max 60 | mV | 79.05 | 79.09 | 69.76 | pending | schematic, jeslar_cmp_core extracted |
+| ripple | max 30 | mV | 22.7 | 24.22 | 22.54 | met | schematic, jeslar_cmp_core extracted |
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
-| igamma | 1.4 to 2.6 | mA | 2.074 | 1.8 | 2.277 | met | schematic, jeslar_cmp_core extracted |
-| phase_margin | min 45 | deg | 51.26 | 53.57 | 48.36 | met | schematic |
-| quiescent | max 800 | uA | 774.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| efficiency | min 70 | % | 72.74 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 1.959 | 1.815 | 2.213 | met | schematic, jeslar_cmp_core extracted |
+| phase_margin | min 45 | deg | 51.58 | 54.03 | 48.5 | met | schematic |
+| quiescent | max 800 | uA | 786.7 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| efficiency | min 70 | % | 72.67 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | fsw_low_range | 0.7 to 1.5 | MHz | 0.7413 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
-| fsw_high_range | 2 to 4.5 | MHz | 2.225 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_high_range | 2 to 4.5 | MHz | 2.222 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
-| startup | max 10 | us | 0.02832 | 0.0847 | -0 | met | schematic, jeslar_cmp_core extracted |
-| model_fsw | max 15 | % | 1.375 | 3.565 | 0.7382 | met | model against schematic, jeslar_cmp_core extracted |
+| startup | max 10 | us | 0.02915 | 0.08443 | -0 | met | schematic, jeslar_cmp_core extracted |
+| model_fsw | max 15 | % | 1.384 | 2.963 | 0.7411 | met | model against schematic, jeslar_cmp_core extracted |
 | dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
-| loop_sourcing | min 45 | deg | 43.31 | 45.12 | 42.51 | pending | schematic |
-| loop_sinking | min 45 | deg | 25.46 | 26.41 | 24.63 | pending | schematic |
-| enhancement_margin | min 45 | deg | 50.71 | 45.31 | 58.39 | met | schematic |
-| mn_standing | 20 to 50 | uA | 26.66 | 20.29 | 48.92 | met | schematic, jeslar_cmp_core extracted |
-| idle_after_release | max 200 | uA | 9.844e-05 | 1.399e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
-| release_reverse_current | min -1 | mA | -0.03738 | -0.1367 | 2.173e-05 | met | schematic, jeslar_cmp_core extracted |
+| loop_sourcing | min 45 | deg | 43.55 | 45.61 | 42.61 | pending | schematic |
+| loop_sinking | min 45 | deg | 24.71 | 25.69 | 23.84 | pending | schematic |
+| enhancement_margin | min 45 | deg | 50.31 | 45.23 | 59.01 | met | schematic |
+| mn_standing | 20 to 50 | uA | 26.66 | 21 | 48.92 | met | schematic, jeslar_cmp_core extracted |
+| idle_after_release | max 200 | uA | 9.845e-05 | 1.402e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
+| idle_current | none | uA | 786.7 | 559.3 | 1083 | stretch, measured | schematic, jeslar_cmp_core extracted |
+| release_reverse_current | min -1 | mA | -0.03338 | -0.1323 | 2.185e-05 | met | schematic, jeslar_cmp_core extracted |
 | zcd_reverse_current | min -0.5 | mA | 0.3078 | 0.1406 | 0.4755 | met | schematic |
 | aux_source_idle | 5 to 150 | uA | 29.33 | 5.935 | 69.7 | met | schematic |
 | aux_sink_idle | 3 to 80 | uA | 23.22 | 5.457 | 40.2 | met | schematic |
-| step_ringing | max 10 | mV | 33.97 | 29.78 | 28.81 | pending | schematic, jeslar_cmp_core extracted |
-| release_ringing | max 10 | mV | 49.47 | 72.35 | 9.407 | pending | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion | max 15 | mV | 14.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_slow_cold | max 15 | mV | n/a | 14.82 | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 14.7 | met | schematic, jeslar_cmp_core extracted |
+| step_ringing | max 10 | mV | 41.52 | 38.45 | 43.48 | pending | schematic, jeslar_cmp_core extracted |
+| release_ringing | max 10 | mV | 54.01 | 69.32 | 9.194 | pending | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion | max 15 | mV | 12.85 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_slow_cold | max 15 | mV | n/a | 13.78 | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 13.23 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 08:41 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 17:06 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -100,7 +101,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 08:43 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 17:08 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -165,7 +166,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 08:43 UTC:
+in the clean-clone run whose report was written 2026-12-23 17:08 UTC:
 
 | check | result |
 |---|---|
@@ -271,18 +272,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 819.50 |
-| step | 3 | 3 | 233.50 |
-| steady | 10 | 10 | 965.97 |
-| igamma | 60 | 60 | 1365.77 |
-| comparator | 90 | 90 | 660.23 |
-| loop | 24 | 24 | 10.41 |
-| output | 3 | 3 | 21.85 |
-| idle | 7 | 7 | 458.36 |
-| startup | 6 | 6 | 826.94 |
-| driver | 33 | 33 | 269.08 |
-| model | 6 | 6 | 723.23 |
-| total | | | 6354.83 |
+| regulation | 6 | 6 | 854.54 |
+| step | 3 | 3 | 234.73 |
+| steady | 10 | 10 | 1163.22 |
+| igamma | 60 | 60 | 1984.69 |
+| comparator | 90 | 90 | 726.33 |
+| loop | 24 | 24 | 13.83 |
+| output | 3 | 3 | 38.53 |
+| idle | 7 | 7 | 592.85 |
+| startup | 6 | 6 | 1036.45 |
+| driver | 33 | 33 | 311.89 |
+| model | 6 | 6 | 900.22 |
+| total | | | 7857.27 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -293,14 +294,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 713.06 |
-| total | | | 713.06 |
+| comparator | 90 | 90 | 734.18 |
+| total | | | 734.18 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7068 s (118 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took about 18 minutes of wall time
-on 8 cores in a clean clone (reports written 2026-12-23 08:41 and 08:43 UTC).
+Together the two configurations took 8591 s (143 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 21 minutes of wall time on 8
+cores in a clean clone (reports written 2026-12-23 17:06 and 17:08 UTC).
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
