@@ -856,7 +856,13 @@ Model bench's operating point with the fast source
 --------------------------------------------------
 
 The clean-clone CI run after the enhancement path moved into jeslar_boost
-failed on model_fsw at slow_cold (both ranges): the dc sweep to 2 mA
+failed twice on what the move left behind. First, the model bench's linear
+deck still set node sets on the path's nodes under xamp and read the
+auxiliary source, its replica and MB there, and the planted fault
+clamp_well_on_vin still patched jeslar_amp.sp; the deck now names them
+under xboost, and the patch targets jeslar_boost.sp, where it still makes
+aux_source_idle miss at slow_cold (0.13 uA against 5 uA). Then the next
+run failed on model_fsw at slow_cold (both ranges): the dc sweep to 2 mA
 converged, but the ac and noise runs, which find their own operating point
 at 2 mA from the node sets, fell back to ngspice's transient operating
 point, which the model bench refuses. The node sets were those of zero

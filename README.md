@@ -127,7 +127,7 @@ to the bias, the divider, the amplifier or the power stage.
 
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
-The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-23 07:57 UTC). The linear current is the replica current in R_m times 20.
+The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-23 17:25 UTC). The linear current is the replica current in R_m times 20.
 
 ## Sign-off
 
