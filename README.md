@@ -91,7 +91,7 @@ that is not met is listed with its reason and best figure in
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 17:06 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 18:12 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -101,7 +101,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 17:08 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 18:14 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -166,7 +166,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 17:08 UTC:
+in the clean-clone run whose report was written 2026-12-23 18:14 UTC:
 
 | check | result |
 |---|---|
@@ -272,18 +272,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 854.54 |
-| step | 3 | 3 | 234.73 |
-| steady | 10 | 10 | 1163.22 |
-| igamma | 60 | 60 | 1984.69 |
-| comparator | 90 | 90 | 726.33 |
-| loop | 24 | 24 | 13.83 |
-| output | 3 | 3 | 38.53 |
-| idle | 7 | 7 | 592.85 |
-| startup | 6 | 6 | 1036.45 |
-| driver | 33 | 33 | 311.89 |
-| model | 6 | 6 | 900.22 |
-| total | | | 7857.27 |
+| regulation | 6 | 6 | 1158.26 |
+| step | 3 | 3 | 327.99 |
+| steady | 10 | 10 | 1359.02 |
+| igamma | 60 | 60 | 2195.30 |
+| comparator | 90 | 90 | 907.11 |
+| loop | 24 | 24 | 13.45 |
+| output | 3 | 3 | 36.46 |
+| idle | 7 | 7 | 570.53 |
+| startup | 6 | 6 | 1006.02 |
+| driver | 33 | 33 | 333.84 |
+| model | 6 | 6 | 823.76 |
+| total | | | 8731.75 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -294,14 +294,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 734.18 |
-| total | | | 734.18 |
+| comparator | 90 | 90 | 676.21 |
+| total | | | 676.21 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 8591 s (143 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took 21 minutes of wall time on 8
-cores in a clean clone (reports written 2026-12-23 17:06 and 17:08 UTC).
+Together the two configurations took 9408 s (157 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 23 minutes of wall time on 8
+cores in a clean clone (reports written 2026-12-23 18:12 and 18:14 UTC).
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
