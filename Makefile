@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STEADY_RANGE ?= 0
 STEADY_RUNS := build/signoff/jeslar.sim.steady/spec/steady
 
-.PHONY: all gmid test layout layout-png signoff steady readme crossings loop-nodesets clean
+.PHONY: all gmid test layout layout-png signoff steady readme crossings loop-nodesets igamma-nodesets gate-charge clean
 .PHONY: datasheet datasheet-plots plot-regulation plot-step plot-loop plot-comparator plot-efficiency plot-fsw
 
 all: gmid test signoff
@@ -19,6 +19,12 @@ gmid: build/gmid/summary.md
 build/gmid/summary.md: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out build/gmid
 
+# gate-charge budget of the output stage's load step (doc/gate_charge.rst), from
+# the kit's devices at tt, slow_cold and fast_hot; the idle gate voltages come
+# from signoff runs of the output bench under build/gate_charge/rest
+gate-charge:
+	$(PYTHON) tools/gate_charge.py --out build/gate_charge
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -27,6 +33,12 @@ test:
 # stage (the script refuses an operating point from the transient fallback)
 loop-nodesets: layout
 	$(PYTHON) tools/loop_nodesets.py
+
+# the igamma bench's node sets, from its own operating points at the three
+# corners and in both ranges, on the extracted comparator core; run again
+# after a change to any circuit of the bench or to the core's layout
+igamma-nodesets: layout
+	$(PYTHON) tools/igamma_nodesets.py
 
 LAYOUT_GDS := build/layout/jeslar_cmp_core.gds
 

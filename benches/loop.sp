@@ -164,6 +164,8 @@ let mn_ph = 180/pi*cph(t)
 * reference is moved by the window, so that vout sits at the edge where the
 * path turns on, and the auxiliary gate is held at dc, through its 1 GH hold,
 * where the auxiliary device carries iaux. The other loops stay closed.
+* The class-AB drive on ad has no window: its held level follows vout at
+* dc, so it is read at its rest current, where its gain is lowest.
 if iload ge 0
 * source side: vout a window under the reference
 alter vwin dc = 0.025

@@ -59,7 +59,9 @@ iload vout 0 pwl(0 0 1u 0 1.1u 15m 3u 15m 3.1u 0 4.5u 0 5u 2m 5.1u 2m
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vout) v(x) v(nd) v(ad) v(bd) v(xamp.v2) i(vcap) i(vamp) i(vboost) @iload[current]
-+ @n.xboost.xma.nsg13_hv_pmos[ids] @n.xboost.xmb.nsg13_hv_nmos[ids]
++ @n.xboost.xma.nsg13_hv_pmos[ids] @n.xboost.xmb.nsg13_hv_nmos[ids] v(xboost.fg)
++ @n.xboost.xdo.nsg13_hv_nmos[ids] @n.xboost.xdna.nsg13_hv_nmos[ids] @n.xamp.xmt.nsg13_hv_nmos[ids]
++ @n.xboost.xpc.nsg13_hv_pmos[ids] @n.xamp.xmcg.nsg13_hv_pmos[ids]
 tran 0.5n 7.5u 0 1n
 rusage time
 meas tran v_rest find v(vout) at=0.95u
@@ -81,9 +83,21 @@ let boost_idle_ua = 1e6*boost_supply
 print undershoot_mv overshoot_mv handover_mv aux_source_idle_ua aux_sink_idle_ua amp_idle_ua boost_idle_ua
 set wr_singlescale
 set wr_vecnames
-* answer time and K come from the post
+* answer time, K and the gates' figures come from the post; each drive is
+* the current that turns its gate's device on: xdo out of ad, xdna out of
+* fg, mt out of x, xpc into bd and mcg into nd
 let iload = @iload[current]
 let istage = @iload[current] + i(vcap)
-wrdata output.dat v(vout) iload istage v(ad) v(bd) v(x) v(nd) v(xamp.v2)
+let drive_ad = @n.xboost.xdo.nsg13_hv_nmos[ids]
+let drive_fg = @n.xboost.xdna.nsg13_hv_nmos[ids]
+let drive_x = @n.xamp.xmt.nsg13_hv_nmos[ids]
+let drive_bd = @n.xboost.xpc.nsg13_hv_pmos[ids]
+let drive_nd = @n.xamp.xmcg.nsg13_hv_pmos[ids]
+let ad = v(ad)
+let bd = v(bd)
+let x = v(x)
+let nd = v(nd)
+let fg = v(xboost.fg)
+wrdata output.dat v(vout) iload istage ad bd x nd fg v(xamp.v2) drive_ad drive_fg drive_x drive_bd drive_nd
 .endc
 .end

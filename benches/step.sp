@@ -27,7 +27,7 @@ set num_threads=1
 * the whole circuit stalls (timestep too small) at some comparator edges
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
-save v(vout) i(lout) @iload[current]
+save v(vout) i(lout) @iload[current] v(xdut.xamp.v2)
 tran 1n 23u 0 1n uic
 rusage time
 meas tran il_min min i(lout) from=18u to=22u
@@ -35,12 +35,13 @@ let il_min_ma = 1000*il_min
 print il_min_ma
 
 * undershoot, overshoot and ringing come from the post, each over the
-* response to both edges
+* response to both edges, and so does stage 2's wind-up from v2
 let vout = v(vout)
 let il = i(lout)
 let iload = @iload[current]
+let v2 = v(xdut.xamp.v2)
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat vout il iload
+wrdata step.dat vout il iload v2
 .endc
 .end

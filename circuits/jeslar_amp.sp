@@ -94,6 +94,15 @@ xcnd ndr GND cap_cmim w=81.6e-6 l=81.6e-6
 * in mde
 xmn VOUT NG GND GND sg13_hv_nmos w=1440u l=0.45u ng=120
 
+* stage 2 wind-up clamp
+* a fifth of the sense current against 1.2 uA, so once ms falls under 6 uA,
+* under the 10 uA that 15 mA of steady load leaves it at slow_cold, thirty
+* times the shortfall pulls v2 down against stage 2's 30 uA load
+xkc kz md GND GND sg13_hv_nmos w=1u l=0.5u ng=1
+xkr kz IB VIN VIN sg13_hv_pmos w=1.2u l=2u ng=1
+xkd kz kz GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+xkv v2 kz GND GND sg13_hv_nmos w=30u l=0.45u ng=3
+
 * deficit path
 * when a dip cuts the sense current under 20 uA, five times the shortfall
 * pulls x down; at rest the sense current keeps z low and the path off

@@ -9,11 +9,9 @@ xp2 w2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xc2 n2 w2 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 
-* source side: 2 i1 up against i2 down, so the drive pulls ad down only
-* once vout sits a window below ref, nVt ln 2, estimated at 25 mV at tt
-* and 18 mV at slow_cold
-xpa AD w1 VIN VIN sg13_hv_pmos w=40u l=0.45u ng=4
-xna AD n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
+* source side: i1 feeds the clamp's 20 uA, which fall away as vout dips
+* under ref
+xpa AD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
 * clamp holds ad where the auxiliary source idles, 29 uA at tt and 6 to
 * 70 uA over the corners on the output bench; its wells are
 * tied to their sources, because the stack must fit under 1.6 V at slow_cold
@@ -41,6 +39,22 @@ xsbs sb NB GND GND sg13_hv_nmos w=76u l=2u ng=16
 xcsb VOUT sb cap_cmim w=32.7e-6 l=32.7e-6
 * returns the 80 uA to ad
 xsbp AD IB VIN VIN sg13_hv_pmos w=80u l=2u ng=16
+
+* source drive, class ab on the whole dip
+* xdv's gate follows vout through 5 pF and is held at its 1 us level
+* (200 kohm to its 3 uA diode), so its current grows e-fold for each n vt
+* of dip below that level; xdo mirrors it five times onto ad
+xdb dg NB GND GND sg13_hv_nmos w=2.7u l=2u ng=1
+xdg dg dg VIN VIN sg13_hv_pmos w=24u l=1u ng=2
+xrdv dg dh GND rppd w=1e-6 l=770e-6 b=0
+xcdv VOUT dh cap_cmim w=57.7e-6 l=57.7e-6
+xdv dd dh VIN VIN sg13_hv_pmos w=24u l=1u ng=2
+xdd dd dd GND GND sg13_hv_nmos w=2u l=1u ng=1
+xdo AD dd GND GND sg13_hv_nmos w=10u l=1u ng=5
+* returns xdo's 15 uA at rest; l = 1 um in the mirrors keeps the return
+* within a few uA at fast_hot, where at 0.45 um the drive outran it and
+* the auxiliary source idled at 0.8 mA
+xdu AD IB VIN VIN sg13_hv_pmos w=15u l=2u ng=3
 * auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
 * most of a 15 mA step; the replica joins mr's drain under the cascode
 xma VOUT AG VIN VIN sg13_hv_pmos w=800u l=0.45u ng=40

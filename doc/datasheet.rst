@@ -39,7 +39,12 @@ and an auxiliary sink of its own once VOUT leaves a window of about 25 mV
 around VREF; the auxiliary source has its own 1:20 replica into R_m. A
 fast 160 um source with its own replica, fired through a class-AB drive by
 a detector that follows VOUT's own recent level, carries the first
-milliamperes of a load step.
+milliamperes of a load step. The auxiliary source's gate also has a
+class-AB drive of its own, a PMOS whose gate follows VOUT through 5 pF and
+is held at VOUT's level of the last microsecond, so its current grows
+about e-fold for each 26 to 40 mV of dip and pulls the gate down five
+times over. A clamp on stage 2's output keeps the sense device MS from
+turning fully off while the path acts.
 
 Ports
 -----
@@ -541,6 +546,21 @@ whole response to both edges.
      - schematic, jeslar_cmp_core extracted
 
 .. load-step:end
+
+The output bench also reads each gate that a load edge attacks, on that
+edge: its peak slew (averaged over 0.5 ns), the peak of the current that
+drives it on, that current 100 ns after the edge's start, and the output's
+departure from rest when the drive has risen by a tenth of its swing,
+which is the trigger window as the waveform shows it. On the rising edge
+these are the auxiliary source's gate AD with the class-AB drive xdo, the
+fast source's gate fg with xdna and the pass gate X with its sink MT, and
+on the release the auxiliary sink's gate BD with xpc and the sink device's
+gate ND with mcg. The step bench gives the largest rise of stage 2's output
+v2 above its rest between the step and the release.
+
+.. load-step-gates:begin
+
+.. load-step-gates:end
 
 Switching frequency and ripple
 ------------------------------

@@ -914,3 +914,241 @@ for the slope term with 10 uA of the fast slope path cut the enhancement
 margin to 42.7 degrees. Not kept. Both results point at K, not the
 trigger, as what now sets the dip; K of 6 mS/ns needs the auxiliary
 source's drive to grow with the error once the fast source has answered.
+
+Gate charge of the load step
+----------------------------
+
+Each gate that must swing for a 0 to 15 mA step was read from ``.op`` and
+``.dc`` runs of the kit's devices at their schematic sizes (``make
+gate-charge``, which writes the full table at the three corners into
+``doc/gate_charge.rst``), on the third round's netlist before this round
+changed it. The swing runs from the gate's rest on the output bench to the voltage at which the group's main device alone carries the
+step with its drain 60 mV off VOUT. C_gg is the sum over the group of the
+PSP model's cgg and both overlaps. At slow_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gate
+     - Devices
+     - Swing (V)
+     - C_gg at rest (pF)
+     - C_gg at the end (pF)
+     - Charge (pC)
+     - Drive for 10 ns (uA)
+   * - X
+     - MP, its replica, mr2 and mpf
+     - 0.891 to 0.295
+     - 1.53
+     - 2.29
+     - 1.24
+     - 124
+   * - AD
+     - auxiliary source and its replica
+     - 0.961 to 0.151
+     - 0.81
+     - 1.53
+     - 1.08
+     - 108
+   * - fg
+     - fast source, its replica and diode
+     - 1.466 to 0 (4.15 mA)
+     - 0.17
+     - 0.32
+     - 0.35
+     - 35
+   * - ND
+     - MN and its ratio diode
+     - 0.632 to 0.962
+     - 1.29
+     - 2.39
+     - 0.65
+     - 65
+   * - BD
+     - auxiliary sink
+     - 0.627 to 1.190
+     - 0.36
+     - 0.72
+     - 0.34
+     - 34
+
+C_gg about doubles over each swing, so a capacitance taken at rest
+underestimates the charge by a factor of 1.3 to 1.65. X and AD each need
+about 0.1 mA for a 10 ns swing, three to four times what their class-A
+drives of the third round give (the window pair's 20 uA net on AD, MT's
+transient path on X). The charge through the gate-drain overlap as VOUT
+moves 70 to 80 mV is left out (estimated at 1 % on X and 4 % on ND), and so
+are the nodes' other loads (the damping networks, the slope paths' drains).
+
+Output stage, fourth round, source side
+---------------------------------------
+
+The output bench now prints, for each gate that a load edge attacks, its
+peak slew, the peak of its drive current, that current 100 ns after the
+edge's start and the output's departure when the drive has risen by a tenth
+of its swing (the window). Before this round it gave at slow_cold, tt and
+fast_hot an undershoot of 77.2, 73.2 and 71.7 mV, an answer of 10.8, 10.3
+and 9.5 ns and K of 1.98, 2.32 and 2.59 mS/ns (schematic, clean netlist of
+the third round). Three drives for AD were built on separate copies of the
+netlist, each run in its own folder on the output bench at slow_cold, then
+at the three corners. Figures are the output bench's own, from the
+schematic, unless the whole-circuit step is named.
+
+Attempt 1, the fast source's chain scaled onto AD. An NMOS of 8 or 16 um on
+the chain's node ua pulls AD down, so the drive idles at zero and swings
+to hundreds of uA once the fast source's trigger fires. K rose to 15.4 and
+45.6 mS/ns, but the dip was 86.4 and 77.4 mV: the chain fires fully on a
+level trigger and has no proportional action of its own, so with 16 um
+VOUT swung from 1.044 to 1.302 V within 6 ns and the path cycled with a
+period of about 15 ns. Not kept.
+
+Attempt 2, an armed linear drive. An 80 um NMOS pair compares VOUT with its
+own level held through 100 kohm into 10 pF, its two branches mirrored 1:1
+onto AD in place of the window pair's source branches, and its tail is a
+2.5 uA standing current plus an NMOS on ua, which arms it while the fast
+source fires. The dip was 101 to 139 mV with VOUT cycling between 1.01 and
+1.15 V, since the arm follows the fast source's bursts. A class-A probe
+beside it, the window pair with its tail and branches five times wider
+(200 uA), gave K of 5.1 mS/ns and 57.1 mV, but drew 528 uA in the path and
+rang. It shows that the drive's current, not its trigger, limits K once
+the step is under way. Not kept.
+
+Attempt 3, a class-AB drive held at VOUT's own level. The gate of a PMOS,
+xdv, follows VOUT through 5 pF and is held at VOUT's level of the last
+microsecond by 200 kohm to a diode carrying 3 uA, so xdv's current grows
+e-fold for each n·V_T of dip below that level with no node to swing first.
+An NMOS mirror puts k times that current onto AD, and a source from the
+bias line returns the drive's rest current. The variants read as follows.
+
+- Beside the third round's whole path, with k from 3 to 10, the dip at
+  slow_cold fell from 77.8 to 56.6 mV. With k = 10 and 1 um mirrors it was
+  60.2, 62.1 and 59.8 mV at slow_cold, tt and fast_hot (K 3.8 to 4.3), but
+  the path drew 35 uA more, about 822 uA at tt for the whole circuit by
+  that difference.
+- With the fast source removed and k = 15 the dip was 50.7 mV, with VOUT
+  ringing at a period of 12 to 15 ns; k of 20 and 30 gave 70.1 and
+  107.4 mV as the ringing grew.
+- With the window pair removed and a complementary NMOS drive on BD, the
+  two drives fought after the release (the auxiliary sink at 25 mA against
+  the auxiliary source at 7 mA).
+- With 0.45 um mirrors the return fell short of the drive at fast_hot and
+  the auxiliary source idled at 0.8 mA (28.9 mV, a figure of the idle and
+  not of the drive). With 1 um mirrors and the idle back at 4.7, 28 and
+  75 uA, the same drive without the slow slope path and the fast source
+  gave 98.7, 80.0 and 66.7 mV, worse than the third round.
+- The path's own loop at zero load bounds the drive, because the drive
+  acts on AD as an integrator while the fast slope path's proportional
+  term, about 0.57 of VOUT's change on AD times g_m of the auxiliary source
+  (about 11 mS at 1 mA), stays as it was. On the loop bench, with the
+  window pair's source side reduced to one branch, the margin at tt and
+  fast_hot was 28.0 and 34.9 degrees with k = 10 (60 uA in the fast slope
+  path), 32.3 and 40.1 with k = 10 (80 uA), 43.6 and 52.9 with k = 7,
+  48.2 and 58.1 with k = 6 (41.5 at slow_cold), and 53.4 and 64.0 with
+  k = 5 (46.1 at slow_cold). With the pair's full 2:1 source branches kept,
+  k = 2 already left 38.1, 42.6 and 50.1 degrees at slow_cold, tt and
+  fast_hot, although its dips were 66.9, 66.6 and 65.2 mV. A 96 um xdv,
+  deeper in weak inversion, raised the drive's peak from 31 to 43 uA at
+  slow_cold with k = 5 and gave 67.5, 70.2 and 72.7 mV, but 43.8 degrees at
+  tt; with k = 4 it kept 43.1 degrees at slow_cold.
+
+Kept: k = 5 (15 uA of rest current on AD) with 24 um devices, the window
+pair's source branch reduced to i1, which feeds the clamp's 20 uA and
+whose sink branch left the netlist. The path keeps 46.1 degrees at zero
+load and slow_cold. On the output bench the dip is 69.7, 73.3 and 75.8 mV at
+slow_cold, tt and fast_hot, with K of 2.37, 2.36 and 2.34 mS/ns: better
+than the third round at slow_cold, worse at fast_hot, where the pair's
+2:1 branches drove more than the new drive does. The whole-circuit step
+figures are in the entry "Whole circuit with the fourth round's source
+side" below.
+
+Stage 2's wind-up. A clamp follows MS's current: a fifth of it, copied from
+MS's diode, is compared with 1.2 uA, and thirty times the shortfall pulls
+v2 down, so the clamp acts at every corner once MS falls under about 6 uA,
+under the 10 uA that 15 mA of steady load leaves it at slow_cold. On the
+whole-circuit step at slow_cold v2 then rose 172 mV against 212 mV without
+it (review item V3), and the rise after the step moved from 52.3 to
+50.0 mV at slow_cold but from 40.1 to 42.8 mV at tt (third round with the
+clamp alone). A clamp at 2.4 uA left the rise at 49.9 mV. The rise is set
+less by v2 than by the hand-back: read with the inner nodes at slow_cold
+(kept drive with the clamp), the auxiliary source lets go from 3.2 to
+0.3 mA between 300 and 400 ns after the edge's start, and 100 ns later the
+pass device carries 13.8 mA while the load less the inductor's 1.9 mA
+leaves it 13.1 mA, so VOUT climbs from 37 mV low to 49 mV high within
+those 100 ns. A hold of 2 us on the drive's level (10 pF)
+moved the dip to 72.9 mV and the rise to 50.9 mV. The rise stays pending.
+
+Whole circuit with the fourth round's source side
+-------------------------------------------------
+
+Kept netlist with the clamp, ``signoff sim signoff/jeslar.toml step`` and
+``output`` at slow_cold, tt and fast_hot (schematic with the extracted
+comparator core, runs of 2026-12-23 that the clean-clone run then repeats):
+
+- step: undershoot 68.9, 71.8 and 74.7 mV (76.3, 71.4 and 70.6 before this
+  round), overshoot 78.7, 78.7 and 69.9 mV, the rise after the rising edge
+  50.3, 46.9 and 43.6 mV, step_ringing 38.1, 41.7 and 43.5 mV and
+  release_ringing 68.4, 57.7 and 10.2 mV, each at slow_cold, tt and
+  fast_hot;
+- output bench: answer 10.8, 10.3 and 9.55 ns, K 2.37, 2.36 and
+  2.34 mS/ns, the drive on AD peaking at 30.9, 36.7 and 44.5 uA and the
+  fast source's drive on fg at 134, 115 and 98 uA;
+- idle: the amplifier 319.8, 441.8 and 600.4 uA and jeslar_boost 174.8,
+  257.9 and 367 uA; the whole circuit 790.2 uA at tt (quiescent, met).
+
+The lowest dip that these figures allow. The load grows at
+r = 15 mA / 100 ns = 0.15 mA/ns into C = 100 pF. The answer time t_a is the
+moment at which the stage's added current first reaches half the load's,
+so until then the capacitor gives at least the integral of r·t/2, and the
+dip at t_a is at least r·t_a²/(4C): 43.7, 39.8 and 34.2 mV at slow_cold,
+tt and fast_hot from the answers above. Once the stage tracks the ramp,
+with dI/dt = K·error as K is measured, the error settles at r/K: 63.3,
+63.6 and 64.1 mV. The dips of 68.9 to 74.7 mV lie 6 to 11 mV above that
+bound, the part that the change from no answer to tracking leaves. So K
+sets the dip: 60 mV needs K of at least 2.5 mS/ns at every corner, and
+the aim of 6 mS/ns would bound it at 25 mV, leaving the answer's bound as
+the larger. K is held where it is by the path's own loop at zero load,
+which the drive's rest current sets. The drive acts on AD as an integrator
+of gain K_i, and the fast slope path's proportional term G_0 (about
+0.57 of VOUT's change on AD times g_m of the auxiliary source, near
+11 mS at 1 mA) is what keeps the phase. With T(s) = (G_0 + K_i/s)/(s·C)
+the loop keeps 45 degrees, before the phase of the other poles, only
+while ω_c·G_0 ≥ K_i at the crossover ω_c, which with |T| = 1 gives
+K_i ≤ √2·G_0²/C, about 1.7 mS/ns for G_0 = 11 mS. The rest current of
+15 uA on AD (k = 5) is where the loop bench reads 46.1 degrees at
+slow_cold; k = 6 read 41.5 degrees. K of 6 mS/ns at 45 degrees needs
+G_0 of at least √(K·C/√2), 21 mS, and the drive's other poles ask for
+more, so the proportional term must about double before the drive can
+grow, and it is paid in idle (the fast slope path's 80 uA carries it).
+The undershoot stays pending after the three attempts above, at
+68.9, 71.8 and 74.7 mV.
+
+Node sets of the loop and igamma benches. The loop bench's operating
+point at slow_cold and zero load converged only through the node sets of
+its own solution; the reading of the source path that follows it, with
+the auxiliary gate held 0.26 V lower and 1 mA more in the load, then
+failed through every homotopy and the transient fallback, so that
+phase_margin and enhancement_margin were not measured there. The node
+sets held the auxiliary gates, their holds, sense and rd at the first
+operating point's values, which the readings move. Without node sets on
+those nodes both operating points converge at every load, some through
+gmin stepping and none through the transient fallback
+(``make loop-nodesets`` and ``signoff sim signoff/jeslar.toml loop`` at the
+three corners); ``tools/loop_nodesets.py`` now leaves them out. The igamma
+bench's node sets are written by ``tools/igamma_nodesets.py`` from its own
+operating points in each range, as the loop bench's are: of its 20 runs at
+slow_cold, 16 fell back before (review item V6) and three after:
+mismatch samples 3 and 9 in the low range and sample 9 in the high range,
+where the fast source's trigger rests at its threshold at zero load
+(listed in ``signoff/pending``). Holding the trigger off by a
+wider pull-down (3.6 um against 2.25 um) made every run converge directly,
+but raised the undershoot at fast_hot to 78.3 mV and put
+band_edge_excursion_fast_hot over its row at 15.06 mV, so it was not kept.
+
+Rows that changed with this round. No device that a row of the project's
+own judged left the netlist: the window pair's sink branch on AD and the
+second source branch had no row of their own. The path's own loop at zero
+load and slow_cold stays judged by enhancement_margin, and the idle by
+aux_source_idle and aux_sink_idle at every corner. New rows of the
+project's own: answer_rise and k_rise on the output bench, amp_idle and
+boost_idle (each block's idle, printed at every corner) and
+rise_after_step on the step bench.

@@ -5,8 +5,9 @@ The plan was reviewed against the specification before any circuit was
 designed, and reviewed again when the output stage and the zero-current
 detector were built (R and Z rows), when the first whole-circuit netlist
 ran (L rows), when the output stage was split by function (T rows), when
-the split stage had landed (S rows) and when the third round of the output
-stage, the modes and the trim were planned (U rows). Each fault below was shown with a concrete case. The
+the split stage had landed (S rows), when the third round of the output
+stage, the modes and the trim were planned (U rows), when that round had
+landed (V rows) and when the fourth round was planned (W rows). Each fault below was shown with a concrete case. The
 last column names the bench and row of ``signoff/jeslar.toml`` that covers
 it; a row that is not met yet is listed in ``signoff/pending`` with its
 figure.
@@ -326,3 +327,102 @@ figure.
        at 27 degrees C and checks it with one run at the corner.
      - listed in ``signoff/pending`` (``trim``); the README's bench
        table.
+   * - V1
+     - high
+     - 0 to 15 mA in 100 ns, slow_cold. Nothing answers for 10 ns, while
+       VOUT falls 57 mV; the fast source's trigger node idles at a few uA
+       and must swing about 0.2 V before its drive acts.
+     - The auxiliary source's gate gets a class-AB drive fed in current
+       mode from VOUT through 5 pF, with no node to swing first. The
+       answer stays near 10 ns, since the drive idles at 3 uA and grows
+       e-fold per n vt of dip (design notes, output stage, fourth round).
+     - output bench ``answer_rise`` at every corner (pending); step
+       (``undershoot``, pending).
+   * - V2
+     - high
+     - same step, 40 to 100 ns. The stage tracks the ramp at K of about
+       2 mS/ns because X and AD are pulled down by class-A currents of a
+       few tens of uA, against about 0.1 mA each for a 10 ns swing.
+     - Class-AB drive on AD from a level held through the edge. K rises
+       at slow_cold only; the path's own loop at zero load caps the
+       drive's idle at 15 uA (design notes).
+     - output bench ``k_rise`` and each gate's slew, drive and window at
+       every corner (pending).
+   * - V3
+     - high
+     - same step, 400 to 500 ns. Stage 2 winds up from 0.285 to 0.497 V
+       and VOUT rises 41 to 52 mV after the step.
+     - A clamp pulls v2 down once MS falls under 6 uA. v2's rise is
+       printed; the rise after the step is set by the auxiliary source
+       letting go while the buck has not yet taken the load.
+     - step ``v2_rise_mv``; ``rise_after_step`` at every corner
+       (pending).
+   * - V4
+     - high
+     - release from 15 mA, slow_cold. The sink side starts 16 to 20 ns
+       late and MN still carries 0.46 mA when the inductor empties.
+     - Open; comes with the sink side of the fourth round.
+     - step (``overshoot``, ``release_ringing``, pending); output bench
+       BD and ND figures.
+   * - V5
+     - high
+     - start-up at zero load, slow_cold. VOUT settles from a 1.25 V peak
+       4 to 5 us after the supplies start.
+     - Open; comes with the soft-start and the buck hold-off of the
+       modes.
+     - listed in ``signoff/pending`` (``enable_and_quiet_modes``).
+   * - V6
+     - medium
+     - igamma at slow_cold. 16 of 20 runs reached their operating point
+       through the transient fallback because the node sets did not name
+       the fast source's nodes.
+     - Node sets written by ``make igamma-nodesets`` from the bench's own
+       operating points. At slow_cold three runs (samples 3 and 9 low,
+       sample 9 high) still fall back, where the fast source's trigger
+       rests at its threshold; a wider hold-off that cured them cost
+       undershoot at fast_hot and was not kept (design notes).
+     - igamma logs at every corner and sample; the three fallbacks are
+       listed in ``signoff/pending`` (``igamma_fallback``).
+   * - V7
+     - medium
+     - idle at zero load. 787 uA at tt; the amplifier draws 432 uA and
+       jeslar_boost 264 uA.
+     - The window pair's sink branch on AD leaves, and its 20 uA pay for
+       the new drive. Each block's idle is printed at every corner.
+     - idle (``quiescent`` at tt); output bench ``amp_idle`` and
+       ``boost_idle`` at every corner.
+   * - W1
+     - high
+     - rising edge, 40 to 100 ns. A drive acting only beyond a window w
+       tracks at w + r/K, 39 to 56 mV before ringing.
+     - The new drive acts on the whole dip below VOUT's level held through
+       1 us (200 kohm into 5 pF); the window pair now only feeds the clamp.
+     - output bench AD window and drive at 100 ns; step.
+   * - W2
+     - high
+     - path loop in conduction. K of 6 mS/ns needs a proportional
+       conductance of 26 to 150 mS with 0.5 ns of drive latency.
+     - The fast slope path stays as the proportional term; the drive's
+       idle is held to 15 uA so the path keeps 45 degrees at zero load and
+       slow_cold. The loop bench reads the drive at its idle, not above.
+     - loop ``enhancement_margin`` at 0, 2 and 15 mA.
+   * - W3
+     - high
+     - structure B. The 1:60 diode at X sources about 250 uA that a drive
+       on X must overcome.
+     - Not built; structure A was kept.
+     - none.
+   * - W4
+     - medium
+     - step, every corner. A fixed clamp on v2 can't serve both
+       slow_cold (0.29 V) and fast_hot (0.48 V).
+     - The clamp follows MS's current, not a voltage, so it acts at every
+       corner once MS falls under 6 uA.
+     - step ``v2_rise_mv``; ``rise_after_step`` (pending).
+   * - W5
+     - medium
+     - idle at tt. MT's branch and the fast slope path are MS's bias and
+       the path's damping, so neither is free.
+     - Both stay; the window pair's 20 uA sink on AD pays for the drive
+       (3 + 3 + 15 uA) and the clamp (1.2 uA).
+     - idle ``quiescent`` at tt; output bench idle by block.

@@ -1,7 +1,9 @@
 import argparse
 import math
 import os
+import re
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -15,8 +17,10 @@ from .waves import (
     edge_delays,
     excursion,
     extremes,
+    peak_slew,
     read,
     require,
+    rise_through,
     ringing_pp,
     ripple_pp,
     switching_frequency,
@@ -107,30 +111,85 @@ def step(data, cutoff=30e6, after=500e-9, release=2e-6, empty=10e-6, settle=200e
     # it first falls through a small threshold
     emptied = _first_after(crossings(t, il, empty, -1)[0], fall_end,
                            f"inductor current falling through {empty:g} A")
-    return {
-        **figures,
+    figures.update({
         "ringing_rise_mv": 1e3 * rise,
         "ringing_fall_mv": 1e3 * fall,
         "ringing_mv": 1e3 * max(rise, fall),
         "release_ringing_mv": 1e3 * ripple_pp(t, vout, (emptied, emptied + release)),
         "empty_us": 1e6 * (emptied - fall_end),
-    }
+    })
+
+    # stage 2's wind-up, only from decks that write v2
+    if "v2" in data:
+        v2 = data["v2"]
+        rest = window_mean(t, v2, (rise_begin - settle, rise_begin))
+        figures["v2_rise_mv"] = 1e3 * (extremes(t, v2, parts["rise"])[1] - rest)
+    return figures
 
 
-def output(data, rise, fall, edge, settle=200e-9, path=""):
+Gate = namedtuple("Gate", "name voltage current edges", defaults=(("rise", "fall"),))
+
+
+def gate(text):
+    text, at, edge = text.partition("@")
+    name, equals, columns = text.partition("=")
+    columns = columns.split(",")
+    if not (equals and re.fullmatch(r"\w+", name) and len(columns) == 2 and all(columns)):
+        raise MeasureError(f"--gate {text!r} is not NAME=VOLTAGE_COLUMN,CURRENT_COLUMN")
+    if at and edge not in ("rise", "fall"):
+        raise MeasureError(f"--gate edge {edge!r} is neither rise nor fall")
+    return Gate(name, *columns, (edge,) if at else ("rise", "fall"))
+
+
+def output(data, rise, fall, edge, settle=200e-9, path="", gates=()):
     if not (edge > 0 and settle > 0):
         raise MeasureError("--edge and --settle must be positive")
     if not rise + edge <= fall:
         raise MeasureError("the falling edge must start after the rising edge ends")
+
+    # each gate is judged over the load edge and the 100 ns after it
+    after = 100e-9
+    if gates and not rise + edge + after <= fall:
+        raise MeasureError("the falling edge must start after the rising edge's gate span")
+    names = [entry.name for entry in gates]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"repeated gate name in {names}")
     t, vout, iload, istage = require(data, ["time", "vout", "iload", "istage"], path)
 
     # K over each ramp's second half, in mS/ns (1e6 S/s)
     figures = {}
-    for name, start, sign in (("rise", rise, 1), ("fall", fall, -1)):
-        rest = window_mean(t, vout, (start - settle, start))
+    edges = (("rise", rise, 1), ("fall", fall, -1))
+    rests = {}
+    for name, start, sign in edges:
+        rests[name] = window_mean(t, vout, (start - settle, start))
         figures[f"answer_{name}_ns"] = 1e9 * answer_time(t, iload, istage, start, edge, sign)
         figures[f"k_{name}_ms_per_ns"] = 1e-6 * tracking_rate(
-            t, vout, istage, (start + edge / 2, start + edge), rest, sign)
+            t, vout, istage, (start + edge / 2, start + edge), rests[name], sign)
+
+    for entry in gates:
+        voltage, drive = require(data, [entry.voltage, entry.current], path)
+        for name, start, sign in edges:
+            if name not in entry.edges:
+                continue
+            span = (start, start + edge + after)
+            rest = window_mean(t, drive, (start - settle, start))
+            peak = extremes(t, drive, span)[1]
+            if not peak > rest:
+                raise MeasureError(
+                    f"gate {entry.name}: {entry.current} never rises past its rest of {rest:g} A "
+                    f"on the {name} edge")
+
+            # the trigger is where the drive has risen by a tenth of its swing
+            # to the peak, and the window is the output's departure there
+            try:
+                trigger = rise_through(t, drive, rest + 0.1 * (peak - rest), span)
+            except MeasureError as error:
+                raise MeasureError(f"gate {entry.name}, {name} edge, {entry.current}: {error}") from None
+            departure = sign * (rests[name] - np.interp(trigger, t, vout))
+            figures[f"{entry.name}_slew_{name}_mv_per_ns"] = 1e-6 * peak_slew(t, voltage, span)
+            figures[f"{entry.name}_drive_peak_{name}_ua"] = 1e6 * peak
+            figures[f"{entry.name}_drive_100ns_{name}_ua"] = 1e6 * np.interp(start + 100e-9, t, drive)
+            figures[f"{entry.name}_window_{name}_mv"] = 1e3 * departure
     return figures
 
 
@@ -226,7 +285,9 @@ def parse(argv):
     kind.add_argument("--iload", type=float, required=True, help="load current in A")
     kind.add_argument("--cycles", type=int, default=5, help="whole switching cycles averaged")
 
-    kind = kinds.add_parser("step", help="ringing after each load edge and after the release")
+    kind = kinds.add_parser(
+        "step", help="ringing after each load edge and after the release, and the rise of v2 "
+        "where the record holds it")
     kind.add_argument("file", nargs="?")
     kind.add_argument("--cutoff", type=float, default=30e6, help="high-pass corner in Hz")
     kind.add_argument("--after", type=float, default=500e-9,
@@ -238,13 +299,22 @@ def parse(argv):
     kind.add_argument("--settle", type=float, default=200e-9,
                       help="time in s before the rising edge over which the settled output is averaged")
 
-    kind = kinds.add_parser("output", help="answer time and K of the output stage on both load edges")
+    kind = kinds.add_parser(
+        "output", help="answer time and K of the output stage on both load edges, "
+        "and the slew, drive and trigger window of each gate named")
     kind.add_argument("file", nargs="?")
     kind.add_argument("--rise", type=float, required=True, help="start of the rising load edge in s")
     kind.add_argument("--fall", type=float, required=True, help="start of the falling load edge in s")
     kind.add_argument("--edge", type=float, required=True, help="length of each load edge in s")
     kind.add_argument("--settle", type=float, default=200e-9,
                       help="time in s before each edge over which the rest output is averaged")
+    kind.add_argument("--gate", action="append", default=[],
+                      metavar="NAME=VOLTAGE_COLUMN,CURRENT_COLUMN",
+                      help="a gate judged on both edges, named with its voltage column and the "
+                      "column of its drive current in A, which is positive in the direction that "
+                      "turns its device on (into an n-channel gate, out of a p-channel gate). "
+                      "Give one for each gate; a trailing @rise or @fall judges it on that edge "
+                      "alone.")
 
     kind = kinds.add_parser("comparator", help="trip points, offset, hysteresis and delays")
     kind.add_argument("file", nargs="?")
@@ -277,8 +347,9 @@ def main(argv=None):
             figures = step(data, arguments.cutoff, arguments.after, arguments.release,
                            arguments.empty, arguments.settle, path)
         elif arguments.kind == "output":
+            gates = [gate(text) for text in arguments.gate]
             figures = output(data, arguments.rise, arguments.fall, arguments.edge,
-                             arguments.settle, path)
+                             arguments.settle, path, gates)
         elif arguments.kind == "comparator":
             figures = comparator(data, arguments.split, path)
         elif arguments.kind == "loop":

@@ -410,3 +410,32 @@ def tracking_rate(t, vout, stage, window, rest, sign=1):
     start, end = window
     change = sign * (np.interp(end, t, stage) - np.interp(start, t, stage))
     return change / area
+
+
+def peak_slew(t, v, window, span=0.5e-9):
+    # the slope averaged over span, at its largest, so that one short solver
+    # step does not set it. Over a piecewise-linear record that average peaks
+    # where the span starts or ends on a record point, so only those spans are tried
+    t, v = _check_pair(t, v)
+    start, end = window
+    if not span > 0:
+        raise MeasureError("slew span must be positive")
+    if not end - start >= span:
+        raise MeasureError(f"window {start:g} to {end:g} is shorter than the slew span {span:g} s")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} is outside the record {t[0]:g} to {t[-1]:g}")
+    points = t[(t >= start) & (t <= end)]
+    begins = np.clip(np.concatenate(([start, end - span], points, points - span)), start, end - span)
+    change = np.interp(begins + span, t, v) - np.interp(begins, t, v)
+    return float(np.max(np.abs(change)) / span)
+
+
+def rise_through(t, x, level, window):
+    # first moment in the window at which x rises through level
+    times, values = _clip(t, x, window)
+    if values[0] >= level:
+        raise MeasureError(f"signal is already at or above {level:g} at {window[0]:g} s")
+    above = np.flatnonzero(values >= level)
+    if len(above) == 0:
+        raise MeasureError(f"signal never rises through {level:g} from {window[0]:g} to {window[1]:g} s")
+    return float(_crossing_times(times, values, level, above[:1] - 1)[0])

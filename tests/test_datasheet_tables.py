@@ -46,6 +46,27 @@ def test_step_table_reads_each_corner_and_log(tmp_path):
     assert cells(lines, tables.STEP_ROWS[9][2]) == ["mV", "31", "32"]
 
 
+def test_gate_table_reads_each_corner(tmp_path):
+    write_runs(tmp_path)
+    gates = {"ad_slew_rise_mv_per_ns": 20, "nd_window_fall_mv": 7}
+    for number, corner in enumerate(CORNERS, start=1):
+        with (tmp_path / "output" / corner / "post.log").open("a") as post:
+            post.write("".join(f"{name} = {value + number}\n" for name, value in gates.items()))
+        with (tmp_path / "step" / corner / "post.log").open("a") as post:
+            post.write(f"v2_rise_mv = {100 * number}\n")
+    rows = [row for row in tables.GATE_ROWS if row[1] in gates or row[1] == "v2_rise_mv"]
+    lines = tables.step_table(tmp_path, CORNERS, rows)
+    assert cells(lines, rows[0][2]) == ["mV/ns", "21", "22"]
+    assert cells(lines, rows[1][2]) == ["mV", "8", "9"]
+    assert cells(lines, rows[2][2]) == ["mV", "100", "200"]
+
+
+def test_gate_table_missing_figure(tmp_path):
+    write_runs(tmp_path)
+    with pytest.raises(tables.ResultsError, match="ad_slew_rise_mv_per_ns"):
+        tables.step_table(tmp_path, CORNERS, tables.GATE_ROWS)
+
+
 def test_step_table_missing_figure(tmp_path):
     write_runs(tmp_path, skip=("k_fall_ms_per_ns",))
     with pytest.raises(tables.ResultsError, match="k_fall_ms_per_ns"):

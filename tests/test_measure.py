@@ -528,6 +528,268 @@ def test_step_missing_column():
         step(data)
 
 
+# output stage gates
+
+GATE_EDGES = ["--rise", 1e-6, "--fall", 3e-6, "--edge", 100e-9]
+GATES = ["--gate", "ad=ad,drive_ad", "--gate", "bd=bd,drive_bd"]
+
+# every drive triggers 1 ns into its ramp, where vout has left 1.1 V at
+# 1 mV/ns since the rising edge began and at 2 mV/ns since the falling one
+OUTPUT_GATES = {
+    "answer_rise_ns": 6.0,
+    "k_rise_ms_per_ns": 5.0,
+    "answer_fall_ns": 10.0,
+    "k_fall_ms_per_ns": 3.75,
+    "ad_slew_rise_mv_per_ns": 20.0,
+    "ad_drive_peak_rise_ua": 102.0,
+    "ad_drive_100ns_rise_ua": 59.0,
+    "ad_window_rise_mv": 5.0,
+    "ad_slew_fall_mv_per_ns": 8.0,
+    "ad_drive_peak_fall_ua": 82.0,
+    "ad_drive_100ns_fall_ua": 38.0,
+    "ad_window_fall_mv": 6.0,
+    "bd_slew_rise_mv_per_ns": 5.0,
+    "bd_drive_peak_rise_ua": 51.0,
+    "bd_drive_100ns_rise_ua": 11.0,
+    "bd_window_rise_mv": 11.0,
+    "bd_slew_fall_mv_per_ns": 12.0,
+    "bd_drive_peak_fall_ua": 31.0,
+    "bd_drive_100ns_fall_ua": 10.0,
+    "bd_window_fall_mv": 14.0,
+}
+
+# vout leaves 1.1 V at 1 mV/ns on the rising edge and at 2 mV/ns on the
+# falling one, so the moment of each trigger sets its window. Gate ad slews
+# at 20 and 8 mV/ns and gate bd at 5 and 12 mV/ns, each the other way on the
+# falling edge, and ad jumps 50 mV in 1 ns at 2 us, outside both spans. The
+# drive of bd dips in the off direction before it rises
+GATE_VOUT = [(0.0, 1.1), (1e-6, 1.1), (1.03e-6, 1.07), (1.13e-6, 1.07), (1.16e-6, 1.1),
+             (3e-6, 1.1), (3.02e-6, 1.14), (3.12e-6, 1.14), (3.15e-6, 1.1), (4e-6, 1.1)]
+GATE_COLUMNS = {
+    "ad": [(0.0, 0.9), (1.005e-6, 0.9), (1.015e-6, 1.1), (2e-6, 1.1), (2.001e-6, 1.15),
+           (2.002e-6, 1.1), (3.004e-6, 1.1), (3.029e-6, 0.9), (4e-6, 0.9)],
+    "drive_ad": [(0.0, 2e-6), (1.004e-6, 2e-6), (1.014e-6, 102e-6), (1.214e-6, 2e-6),
+                 (3.002e-6, 2e-6), (3.012e-6, 82e-6), (3.172e-6, 2e-6), (4e-6, 2e-6)],
+    "bd": [(0.0, 0.6), (1.006e-6, 0.6), (1.026e-6, 0.5), (3.005e-6, 0.5), (3.015e-6, 0.62),
+           (4e-6, 0.62)],
+    "drive_bd": [(0.0, 1e-6), (1.002e-6, 1e-6), (1.003e-6, -60e-6), (1.004e-6, 1e-6),
+                 (1.01e-6, 1e-6), (1.02e-6, 51e-6), (1.12e-6, 1e-6), (3.006e-6, 1e-6),
+                 (3.016e-6, 31e-6), (3.136e-6, 1e-6), (4e-6, 1e-6)],
+}
+
+
+def output_gates(**changes):
+    # load and stage as in make_cases.output()
+    edge = 100e-9
+    high = 0.15e-3 / 1e-9 * edge
+    load = [(0.0, 0.0), (1e-6, 0.0), (1e-6 + edge, high), (3e-6, high), (3e-6 + edge, 0.0), (4e-6, 0.0)]
+    stage = [(0.0, 0.0), (1e-6 + 3e-9, 0.0), (1e-6 + 3e-9 + edge, high),
+             (3e-6 + 5e-9, high), (3e-6 + 5e-9 + edge, 0.0), (4e-6, 0.0)]
+    columns = {"vout": GATE_VOUT, "iload": load, "istage": stage, **GATE_COLUMNS, **changes}
+    time, values = make_cases.sample(list(columns.values()))
+    return {"time": time, **dict(zip(columns, values))}
+
+
+@pytest.fixture
+def gate_file(tmp_path):
+    path = tmp_path / "output_gates.dat"
+    make_cases.write(path, output_gates())
+    return path
+
+
+def test_output_gate_file(capsys, gate_file):
+    code, out, err = run(capsys, "output", gate_file, *GATE_EDGES, *GATES)
+    assert code == 0, err
+    result = figures(out)
+    assert list(result) == list(OUTPUT_GATES)
+    for name, value in OUTPUT_GATES.items():
+        assert result[name] == pytest.approx(value, rel=1e-5), name
+
+
+def test_output_without_gates_prints_only_answer_and_k(capsys, gate_file):
+    code, out, err = run(capsys, "output", gate_file, *GATE_EDGES)
+    assert code == 0, err
+    assert list(figures(out)) == list(OUTPUT_GATES)[:4]
+
+
+def gate_figures(**changes):
+    gates = [cli.Gate("ad", "ad", "drive_ad"), cli.Gate("bd", "bd", "drive_bd")]
+    return output(output_gates(**changes), 1e-6, 3e-6, 100e-9, gates=gates)
+
+
+@pytest.mark.parametrize("first, second", [(70e-6, 90e-6), (90e-6, 70e-6)])
+def test_output_gate_drive_takes_the_larger_peak(first, second):
+    drive = [(0.0, 2e-6), (1.004e-6, 2e-6), (1.014e-6, first), (1.05e-6, 40e-6),
+             (1.09e-6, second), (1.3e-6, 2e-6), (3.002e-6, 2e-6), (3.012e-6, second),
+             (3.05e-6, 40e-6), (3.09e-6, first), (3.3e-6, 2e-6), (4e-6, 2e-6)]
+    result = gate_figures(drive_ad=drive)
+    assert result["ad_drive_peak_rise_ua"] == pytest.approx(90.0, rel=1e-9)
+    assert result["ad_drive_peak_fall_ua"] == pytest.approx(90.0, rel=1e-9)
+    # the trigger is a tenth of the way from 2 to 90 uA, on the first ramp
+    level = 2e-6 + 0.1 * 88e-6
+    assert result["ad_window_rise_mv"] == pytest.approx(
+        4.0 + 10.0 * (level - 2e-6) / (first - 2e-6), rel=1e-9)
+
+
+@pytest.mark.parametrize("drive", [
+    [(0.0, 1e-6), (4e-6, 1e-6)],
+    [(0.0, 1e-6), (1.002e-6, 1e-6), (1.02e-6, -60e-6), (1.2e-6, 1e-6), (4e-6, 1e-6)],
+])
+def test_output_gate_drive_that_never_triggers(drive):
+    with pytest.raises(MeasureError, match="bd, rise edge|drive_bd never rises"):
+        gate_figures(drive_bd=drive)
+
+
+def test_output_gate_drive_already_past_its_trigger():
+    # the drive steps up just before the edge, so its rest barely moves
+    drive = [(0.0, 2e-6), (0.999e-6, 2e-6), (1e-6, 102e-6), (1.2e-6, 2e-6), (4e-6, 2e-6)]
+    with pytest.raises(MeasureError, match="already at or above"):
+        gate_figures(drive_ad=drive)
+
+
+def test_output_gate_span_outside_record():
+    data = output_gates()
+    short = data["time"] <= 3.15e-6
+    data = {name: column[short] for name, column in data.items()}
+    with pytest.raises(MeasureError, match="outside"):
+        output(data, 1e-6, 3e-6, 100e-9, gates=[cli.Gate("ad", "ad", "drive_ad")])
+
+
+def test_output_gate_span_reaches_the_falling_edge():
+    data = output_gates()
+    with pytest.raises(MeasureError, match="gate span"):
+        output(data, 1e-6, 1.15e-6, 100e-9, gates=[cli.Gate("ad", "ad", "drive_ad")])
+
+
+@pytest.mark.parametrize("gates", [
+    ["--gate", "ad=ad,drive_x"],
+    ["--gate", "ad=x_ad,drive_ad"],
+    ["--gate", "ad=ad"],
+    ["--gate", "ad"],
+    ["--gate", "=ad,drive_ad"],
+    ["--gate", "ad=ad,drive_ad,bd"],
+    ["--gate", "ad=ad,drive_ad", "--gate", "ad=bd,drive_bd"],
+    ["--gate", "ad=ad,drive_ad@both"],
+    ["--gate", "ad=ad,drive_ad@"],
+])
+def test_output_bad_gate_fails(capsys, gate_file, gates):
+    code, out, err = run(capsys, "output", gate_file, *GATE_EDGES, *gates)
+    assert code == 1
+    assert out == ""
+    assert err.startswith("jeslar_measure output: ")
+
+
+@pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
+def test_output_gate_on_one_edge(capsys, gate_file, edge, other):
+    code, out, err = run(capsys, "output", gate_file, *GATE_EDGES, "--gate", f"ad=ad,drive_ad@{edge}")
+    assert code == 0, err
+    result = figures(out)
+    for figure in ("slew", "drive_peak", "drive_100ns", "window"):
+        unit = {"slew": "mv_per_ns", "window": "mv"}.get(figure, "ua")
+        assert result[f"ad_{figure}_{edge}_{unit}"] == pytest.approx(OUTPUT_GATES[f"ad_{figure}_{edge}_{unit}"], rel=1e-3)
+        assert f"ad_{figure}_{other}_{unit}" not in result
+
+
+def test_output_gate_on_one_edge_ignores_the_other():
+    # a drive that never rises on the falling edge fails on both edges and
+    # passes when judged on the rising edge alone
+    data = output_gates()
+    t = data["time"]
+    data["drive_ad"] = np.where(t > 2.5e-6, data["drive_ad"].min(), data["drive_ad"])
+    with pytest.raises(MeasureError):
+        output(data, 1e-6, 3e-6, 100e-9, gates=[cli.gate("ad=ad,drive_ad")])
+    result = output(data, 1e-6, 3e-6, 100e-9, gates=[cli.gate("ad=ad,drive_ad@rise")])
+    assert result["ad_slew_rise_mv_per_ns"] == pytest.approx(OUTPUT_GATES["ad_slew_rise_mv_per_ns"], rel=1e-3)
+    assert "ad_slew_fall_mv_per_ns" not in result
+
+
+def test_peak_slew_of_ramps_either_order():
+    # 20 mV/ns up, then 35 mV/ns down, and the other way round in time
+    t = np.array([0.0, 1.0, 11.0, 12.0, 16.0, 20.0]) * 1e-9
+    v = np.array([0.0, 0.0, 0.2, 0.2, 0.06, 0.06])
+    assert waves.peak_slew(t, v, (0.0, 20e-9)) == pytest.approx(35e6, rel=1e-9)
+    assert waves.peak_slew(20e-9 - t[::-1], v[::-1], (0.0, 20e-9)) == pytest.approx(35e6, rel=1e-9)
+    assert waves.peak_slew(t, v, (0.0, 11e-9)) == pytest.approx(20e6, rel=1e-9)
+
+
+def test_peak_slew_spreads_one_solver_step():
+    # 1 mV in one 10 ps step reads as 1 mV over the 0.5 ns span
+    t = np.array([0.0, 5.0, 5.01, 10.0]) * 1e-9
+    v = np.array([0.0, 0.0, 1e-3, 1e-3])
+    assert waves.peak_slew(t, v, (0.0, 10e-9)) == pytest.approx(2e6, rel=1e-9)
+
+
+def test_peak_slew_between_record_points():
+    # a window edge between two points of a ramp still finds the ramp's slope
+    t = np.array([0.0, 10.0]) * 1e-9
+    assert waves.peak_slew(t, 0.02e9 * t, (2.3e-9, 2.9e-9)) == pytest.approx(20e6, rel=1e-9)
+    with pytest.raises(MeasureError, match="shorter"):
+        waves.peak_slew(t, t, (2.3e-9, 2.6e-9))
+
+
+# stage 2 wind-up in the step record
+
+# stage 2 settles from its start-up level, winds up in two bumps while the
+# load is high, then further after the release
+STEP_V2_REST = 0.5
+STEP_V2_BUMPS = [(1.5e-6, 0.12), (2.4e-6, 0.08)]
+STEP_V2_RELEASE = 0.3
+
+
+def step_with_v2(bumps=STEP_V2_BUMPS):
+    points = [(0.0, 0.3), (0.7e-6, STEP_V2_REST)]
+    for time, height in bumps:
+        points += [(time - 50e-9, STEP_V2_REST), (time, STEP_V2_REST + height),
+                   (time + 50e-9, STEP_V2_REST)]
+    points += [(3.3e-6, STEP_V2_REST), (3.4e-6, STEP_V2_REST + STEP_V2_RELEASE),
+               (3.6e-6, STEP_V2_REST), (make_cases.STEP_END, STEP_V2_REST)]
+
+    # every step column is piecewise linear between its samples, so it can be
+    # resampled onto the added v2 breakpoints without change
+    data = make_cases.step()
+    times = np.union1d(data["time"], [round(time, 15) for time, _ in points])
+    record = {"time": times}
+    record.update({name: np.interp(times, data["time"], values)
+                   for name, values in data.items() if name != "time"})
+    record["v2"] = np.interp(times, *zip(*points))
+    return record
+
+
+@pytest.mark.parametrize("bumps", [[(1.5e-6, 0.12), (2.4e-6, 0.08)], [(1.5e-6, 0.08), (2.4e-6, 0.12)]])
+def test_step_v2_rise_takes_the_larger_bump(bumps):
+    # the 300 mV after the release lies in the falling edge's part
+    result = step(step_with_v2(bumps))
+    assert result["v2_rise_mv"] == pytest.approx(120.0, rel=1e-9)
+    assert list(result)[-1] == "v2_rise_mv"
+
+
+def test_step_v2_from_file(capsys, tmp_path):
+    path = tmp_path / "step.dat"
+    make_cases.write(path, step_with_v2())
+    code, out, err = run(capsys, "step", path)
+    assert code == 0, err
+    result = figures(out)
+    assert result["v2_rise_mv"] == pytest.approx(120.0, rel=1e-6)
+    assert result["undershoot_mv"] == pytest.approx(STEP["undershoot_mv"], rel=1e-6)
+
+
+def test_step_without_v2_prints_no_v2_figure(capsys):
+    code, out, err = run(capsys, "step", CASES / "step.dat")
+    assert code == 0, err
+    assert not any(name.startswith("v2") for name in figures(out))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda v2: v2[:-1], "differ in shape"),
+    (lambda v2: np.where(np.arange(len(v2)) == 30, np.nan, v2), "not finite"),
+])
+def test_step_bad_v2_fails(damage, message):
+    data = step_with_v2()
+    data["v2"] = damage(data["v2"])
+    with pytest.raises(MeasureError, match=message):
+        step(data)
+
+
 # comparator
 
 COMPARATOR = {

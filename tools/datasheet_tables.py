@@ -63,6 +63,33 @@ STEP_ROWS = [
 ]
 
 
+# the attacked gates on the output bench, each on the edge that attacks it,
+# and stage 2's wind-up on the step bench: bench, name, parameter, unit
+GATE_ROWS = [
+    ("output", "ad_slew_rise_mv_per_ns", "AD, auxiliary source gate, peak slew on the rising edge", "mV/ns"),
+    ("output", "ad_drive_peak_rise_ua", "AD, peak of the class-AB drive", "uA"),
+    ("output", "ad_drive_100ns_rise_ua", "AD, drive 100 ns after the edge's start", "uA"),
+    ("output", "ad_window_rise_mv", "AD, output dip when the drive has risen a tenth of its swing", "mV"),
+    ("output", "fg_slew_rise_mv_per_ns", "fg, fast source gate, peak slew", "mV/ns"),
+    ("output", "fg_drive_peak_rise_ua", "fg, peak of its drive", "uA"),
+    ("output", "fg_drive_100ns_rise_ua", "fg, drive 100 ns after the edge's start", "uA"),
+    ("output", "fg_window_rise_mv", "fg, output dip at its trigger", "mV"),
+    ("output", "x_slew_rise_mv_per_ns", "X, pass gate, peak slew", "mV/ns"),
+    ("output", "x_drive_peak_rise_ua", "X, peak of its sink (MT)", "uA"),
+    ("output", "x_drive_100ns_rise_ua", "X, sink 100 ns after the edge's start", "uA"),
+    ("output", "x_window_rise_mv", "X, output dip at its trigger", "mV"),
+    ("output", "bd_slew_fall_mv_per_ns", "BD, auxiliary sink gate, peak slew on the release", "mV/ns"),
+    ("output", "bd_drive_peak_fall_ua", "BD, peak of its drive", "uA"),
+    ("output", "bd_drive_100ns_fall_ua", "BD, drive 100 ns after the edge's start", "uA"),
+    ("output", "bd_window_fall_mv", "BD, output rise at its trigger", "mV"),
+    ("output", "nd_slew_fall_mv_per_ns", "ND, sink device gate, peak slew on the release", "mV/ns"),
+    ("output", "nd_drive_peak_fall_ua", "ND, peak of its drive", "uA"),
+    ("output", "nd_drive_100ns_fall_ua", "ND, drive 100 ns after the edge's start", "uA"),
+    ("output", "nd_window_fall_mv", "ND, output rise at its trigger", "mV"),
+    ("step", "v2_rise_mv", "whole circuit, largest rise of stage 2's output on the rising edge", "mV"),
+]
+
+
 def bench_figures(runs_folder, bench, corners):
     # every figure a bench's run printed at each corner, from its log and its post's
     found = {}
@@ -81,10 +108,10 @@ def bench_figures(runs_folder, bench, corners):
     return found
 
 
-def step_table(runs_folder, corners):
+def step_table(runs_folder, corners, table=STEP_ROWS):
     figures = {bench: bench_figures(runs_folder, bench, corners) for bench in ("output", "step")}
     rows = []
-    for bench, name, parameter, unit in STEP_ROWS:
+    for bench, name, parameter, unit in table:
         cells = []
         for corner in corners:
             value = figures[bench][corner].get(name)
@@ -206,6 +233,7 @@ def main():
         text = replace(text, "model-parameters", parameters, what)
         text = replace(text, "model-spread", spread, what)
         text = replace(text, "load-step", step_table(runs / "spec", corners), what)
+        text = replace(text, "load-step-gates", step_table(runs / "spec", corners, GATE_ROWS), what)
         datasheet.write_text(text)
     except ResultsError as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)

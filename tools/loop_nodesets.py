@@ -25,8 +25,14 @@ LOADS = [-0.0145, -0.005, -0.001, 0.0, 0.0005, 0.002, 0.0035, 0.015]
 TARGET = pathlib.Path("benches/loop_nodesets.sp")
 # supplies, fixed sources, the resistors' thermal nodes and the divider need
 # no node set; the capacitors' inner nodes (55 mohm from their plus
-# terminal) get one, since Newton starts them at 0 V otherwise
-SKIP = re.compile(r"^(vs|vin|vref0|vref)$|\.dt$|#|^@|^xnet\.")
+# terminal) get one, since Newton starts them at 0 V otherwise. The
+# auxiliary gates, their holds, sense and rd get none: the enhancement
+# readings move them (the held gate by about 0.26 V, sense and rd with the
+# pass device's current), and a node set at the first operating point's
+# value left the source reading at slow_cold and zero load without a
+# solution, through every homotopy and the transient fallback
+SKIP = re.compile(
+    r"^(vs|vin|vref0|vref|ad|ag|ha|bd|bg|hc|sense|rd)$|\.dt$|#|^@|^xnet\.")
 
 
 def read_nodes(path):

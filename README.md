@@ -22,7 +22,12 @@ follows VOUT directly (a fast common-gate path onto the source's gate,
 auxiliary source a fast 160 um source, with its own replica, carries the
 first milliamperes of a load step: a common-gate detector whose source
 follows VOUT through 10 pF fires it through a class-AB drive once VOUT
-falls past a window below its own recent level.
+falls past a window below its own recent level. The auxiliary source's
+gate has a class-AB drive as well: a PMOS whose gate follows VOUT through
+5 pF and is held at VOUT's level of the last microsecond, so its current
+grows about e-fold for each n·V_T of dip, mirrored five times onto the
+gate. A clamp on stage 2's output keeps the sense device MS from turning
+fully off while the path acts.
 While the zero-current latch holds both power switches off, LX is damped to
 VOUT through a PMOS switch and 3 kohm.
 
@@ -123,7 +128,10 @@ the signoff target builds the core's GDS first.
 The loop bench starts its operating point from node sets that
 `make loop-nodesets` writes into `benches/loop_nodesets.sp` from the
 bench's own runs at tt, slow_cold and fast_hot; run it again after a change
-to the bias, the divider, the amplifier or the power stage.
+to the bias, the divider, the amplifier or the power stage. The igamma
+bench does the same with `make igamma-nodesets` (`benches/igamma_nodesets.sp`,
+from its nominal runs in both ranges with the extracted core); run it again
+after a change to any block of that bench or to the core's layout.
 
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
@@ -244,6 +252,8 @@ when the run could not start or its report can't be read.
 | `tools/datasheet_tables.py`, `tools/plot_datasheet.py` | the datasheet's tables (`make datasheet`) and curves (`make datasheet-plots`) |
 | `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
 | `tools/loop_nodesets.py` | the loop bench's node sets, `benches/loop_nodesets.sp` (`make loop-nodesets`) |
+| `tools/igamma_nodesets.py` | the igamma bench's node sets, `benches/igamma_nodesets.sp` (`make igamma-nodesets`) |
+| `tools/gate_charge.py` | the gate-charge budget of the load step from the kit's devices, `doc/gate_charge.rst` (`make gate-charge`) |
 | `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
 | `tests/faults/` | patches that plant deliberate faults for signoff's fault check |
 | `doc/` | datasheet, design review, design notes, crossing corners, plots |
