@@ -36,8 +36,9 @@ iload vl 0 pwl(0 0 2u 0 7u 6m 12u 0)
 * mismatch samples 3 and 9 in the low range and sample 9 in the high range
 * still comes through ngspice's transient fallback, since the fast source's
 * trigger rests at its threshold at zero load there (listed in
-* signoff/pending); the other 57 runs of the three corners converge from
-* them directly
+* signoff/pending); of the other 57 runs of the three corners, sample 3 in
+* the high range at slow_cold converges through gmin stepping and the rest
+* converge from them directly
 .include benches/igamma_nodesets.sp
 
 .control

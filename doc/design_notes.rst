@@ -1082,7 +1082,8 @@ Whole circuit with the fourth round's source side
 
 Kept netlist with the clamp, ``signoff sim signoff/jeslar.toml step`` and
 ``output`` at slow_cold, tt and fast_hot (schematic with the extracted
-comparator core, runs of 2026-12-23 that the clean-clone run then repeats):
+comparator core; the clean-clone run of ``.ci/run`` whose report was
+written 2026-12-24 00:18 UTC gave these figures):
 
 - step: undershoot 68.9, 71.8 and 74.7 mV (76.3, 71.4 and 70.6 before this
   round), overshoot 78.7, 78.7 and 69.9 mV, the rise after the rising edge
@@ -1099,10 +1100,10 @@ The lowest dip that these figures allow. The load grows at
 r = 15 mA / 100 ns = 0.15 mA/ns into C = 100 pF. The answer time t_a is the
 moment at which the stage's added current first reaches half the load's,
 so until then the capacitor gives at least the integral of r·t/2, and the
-dip at t_a is at least r·t_a²/(4C): 43.7, 39.8 and 34.2 mV at slow_cold,
+dip at t_a is at least r·t_a²/(4C): 44.0, 39.8 and 34.2 mV at slow_cold,
 tt and fast_hot from the answers above. Once the stage tracks the ramp,
-with dI/dt = K·error as K is measured, the error settles at r/K: 63.3,
-63.6 and 64.1 mV. The dips of 68.9 to 74.7 mV lie 6 to 11 mV above that
+with dI/dt = K·error as K is measured, the error settles at r/K: 63.4,
+63.4 and 64.1 mV. The dips of 68.9 to 74.7 mV lie 5 to 11 mV above that
 bound, the part that the change from no answer to tracking leaves. So K
 sets the dip: 60 mV needs K of at least 2.5 mS/ns at every corner, and
 the aim of 6 mS/ns would bound it at 25 mV, leaving the answer's bound as

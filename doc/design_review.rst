@@ -354,7 +354,9 @@ figure.
        and VOUT rises 41 to 52 mV after the step.
      - A clamp pulls v2 down once MS falls under 6 uA. v2's rise is
        printed; the rise after the step is set by the auxiliary source
-       letting go while the buck has not yet taken the load.
+       letting go while the buck has not yet taken the load. The sink
+       side's hold-off after the source side has fired is not built yet
+       (``sink_hold_after_source`` in ``signoff/pending``).
      - step ``v2_rise_mv``; ``rise_after_step`` at every corner
        (pending).
    * - V4

@@ -60,43 +60,48 @@ that is not met is listed with its reason and best figure in
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| vout_low | min 1.067 | V | 1.086 | 1.085 | 1.086 | met | schematic, jeslar_cmp_core extracted |
+| vout_low | min 1.067 | V | 1.086 | 1.085 | 1.085 | met | schematic, jeslar_cmp_core extracted |
 | vout_high | max 1.133 | V | 1.111 | 1.112 | 1.109 | met | schematic, jeslar_cmp_core extracted |
-| undershoot | max 60 | mV | 71.35 | 76.26 | 70.65 | pending | schematic, jeslar_cmp_core extracted |
-| overshoot | max 60 | mV | 79.05 | 79.09 | 69.76 | pending | schematic, jeslar_cmp_core extracted |
-| ripple | max 30 | mV | 22.7 | 24.22 | 22.54 | met | schematic, jeslar_cmp_core extracted |
+| undershoot | max 60 | mV | 71.77 | 68.92 | 74.73 | pending | schematic, jeslar_cmp_core extracted |
+| overshoot | max 60 | mV | 78.71 | 78.7 | 69.87 | pending | schematic, jeslar_cmp_core extracted |
+| ripple | max 30 | mV | 22.82 | 24.26 | 22.77 | met | schematic, jeslar_cmp_core extracted |
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
-| igamma | 1.4 to 2.6 | mA | 1.959 | 1.815 | 2.213 | met | schematic, jeslar_cmp_core extracted |
-| phase_margin | min 45 | deg | 51.58 | 54.03 | 48.5 | met | schematic |
-| quiescent | max 800 | uA | 786.7 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| efficiency | min 70 | % | 72.67 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 1.921 | 1.793 | 2.238 | met | schematic, jeslar_cmp_core extracted |
+| phase_margin | min 45 | deg | 50.93 | 54.09 | 47.28 | met | schematic |
+| quiescent | max 800 | uA | 790.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| efficiency | min 70 | % | 72.64 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | fsw_low_range | 0.7 to 1.5 | MHz | 0.7413 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | fsw_high_range | 2 to 4.5 | MHz | 2.222 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
-| startup | max 10 | us | 0.02915 | 0.08443 | -0 | met | schematic, jeslar_cmp_core extracted |
-| model_fsw | max 15 | % | 1.384 | 2.963 | 0.7411 | met | model against schematic, jeslar_cmp_core extracted |
+| startup | max 10 | us | 0.02948 | 0.08752 | -0 | met | schematic, jeslar_cmp_core extracted |
+| model_fsw | max 15 | % | 1.384 | 2.982 | 0.7318 | met | model against schematic, jeslar_cmp_core extracted |
 | dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
-| loop_sourcing | min 45 | deg | 43.55 | 45.61 | 42.61 | pending | schematic |
-| loop_sinking | min 45 | deg | 24.71 | 25.69 | 23.84 | pending | schematic |
-| enhancement_margin | min 45 | deg | 50.31 | 45.23 | 59.01 | met | schematic |
-| mn_standing | 20 to 50 | uA | 26.66 | 21 | 48.92 | met | schematic, jeslar_cmp_core extracted |
-| idle_after_release | max 200 | uA | 9.845e-05 | 1.402e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
-| idle_current | none | uA | 786.7 | 559.3 | 1083 | stretch, measured | schematic, jeslar_cmp_core extracted |
-| release_reverse_current | min -1 | mA | -0.03338 | -0.1323 | 2.185e-05 | met | schematic, jeslar_cmp_core extracted |
+| loop_sourcing | min 45 | deg | 42.91 | 45.79 | 41.19 | pending | schematic |
+| loop_sinking | min 45 | deg | 25.23 | 26.12 | 24.43 | pending | schematic |
+| enhancement_margin | min 45 | deg | 53.37 | 46.13 | 62.81 | met | schematic |
+| mn_standing | 20 to 50 | uA | 26.66 | 20.83 | 48.92 | met | schematic, jeslar_cmp_core extracted |
+| idle_after_release | max 200 | uA | 9.844e-05 | 1.422e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
+| idle_current | none | uA | 790.2 | 562.1 | 1087 | stretch, measured | schematic, jeslar_cmp_core extracted |
+| release_reverse_current | min -1 | mA | -0.03656 | -0.132 | 2.188e-05 | met | schematic, jeslar_cmp_core extracted |
 | zcd_reverse_current | min -0.5 | mA | 0.3078 | 0.1406 | 0.4755 | met | schematic |
-| aux_source_idle | 5 to 150 | uA | 29.33 | 5.935 | 69.7 | met | schematic |
+| answer_rise | max 5 | ns | 10.3 | 10.83 | 9.555 | pending | schematic |
+| k_rise | min 6 | mS/ns | 2.365 | 2.365 | 2.341 | pending | schematic |
+| amp_idle | none | uA | 441.8 | 319.8 | 600.4 | stretch, measured | schematic |
+| boost_idle | none | uA | 257.9 | 174.8 | 367 | stretch, measured | schematic |
+| aux_source_idle | 5 to 150 | uA | 21.62 | 5.223 | 44.76 | met | schematic |
 | aux_sink_idle | 3 to 80 | uA | 23.22 | 5.457 | 40.2 | met | schematic |
-| step_ringing | max 10 | mV | 41.52 | 38.45 | 43.48 | pending | schematic, jeslar_cmp_core extracted |
-| release_ringing | max 10 | mV | 54.01 | 69.32 | 9.194 | pending | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion | max 15 | mV | 12.85 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_slow_cold | max 15 | mV | n/a | 13.78 | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 13.23 | met | schematic, jeslar_cmp_core extracted |
+| rise_after_step | max 30 | mV | 46.93 | 50.27 | 43.61 | pending | schematic, jeslar_cmp_core extracted |
+| step_ringing | max 10 | mV | 41.74 | 38.15 | 43.54 | pending | schematic, jeslar_cmp_core extracted |
+| release_ringing | max 10 | mV | 57.71 | 68.37 | 10.2 | pending | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion | max 15 | mV | 12.97 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_slow_cold | max 15 | mV | n/a | 13.82 | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 13.45 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-23 18:12 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 00:18 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -106,7 +111,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-23 18:14 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 00:20 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -174,7 +179,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-23 18:14 UTC:
+in the clean-clone run whose report was written 2026-12-24 00:20 UTC:
 
 | check | result |
 |---|---|
@@ -282,18 +287,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 1158.26 |
-| step | 3 | 3 | 327.99 |
-| steady | 10 | 10 | 1359.02 |
-| igamma | 60 | 60 | 2195.30 |
-| comparator | 90 | 90 | 907.11 |
-| loop | 24 | 24 | 13.45 |
-| output | 3 | 3 | 36.46 |
-| idle | 7 | 7 | 570.53 |
-| startup | 6 | 6 | 1006.02 |
-| driver | 33 | 33 | 333.84 |
-| model | 6 | 6 | 823.76 |
-| total | | | 8731.75 |
+| regulation | 6 | 6 | 926.45 |
+| step | 3 | 3 | 266.51 |
+| steady | 10 | 10 | 1115.78 |
+| igamma | 60 | 60 | 1513.23 |
+| comparator | 90 | 90 | 655.57 |
+| loop | 24 | 24 | 73.49 |
+| output | 3 | 3 | 36.32 |
+| idle | 7 | 7 | 531.10 |
+| startup | 6 | 6 | 887.35 |
+| driver | 33 | 33 | 294.14 |
+| model | 6 | 6 | 733.39 |
+| total | | | 7033.33 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -304,14 +309,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 676.21 |
-| total | | | 676.21 |
+| comparator | 90 | 90 | 716.65 |
+| total | | | 716.65 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 9408 s (157 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took 23 minutes of wall time on 8
-cores in a clean clone (reports written 2026-12-23 18:12 and 18:14 UTC).
+Together the two configurations took 7750 s (129 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 19 minutes of wall time on 8
+cores in a clean clone (reports written 2026-12-24 00:18 and 00:20 UTC).
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
