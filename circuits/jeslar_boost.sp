@@ -12,8 +12,8 @@ xn2 n2 n2 GND GND sg13_hv_nmos w=10u l=0.45u ng=1
 * source side: i1 feeds the clamp's 20 uA, which fall away as vout dips
 * under ref
 xpa AD w1 VIN VIN sg13_hv_pmos w=20u l=0.45u ng=2
-* clamp holds ad where the auxiliary source idles, 29 uA at tt and 6 to
-* 70 uA over the corners on the output bench; its wells are
+* clamp holds ad where the auxiliary source idles, 22 uA at tt and 5 to
+* 45 uA over the corners on the output bench; its wells are
 * tied to their sources, because the stack must fit under 1.6 V at slow_cold
 xqi qi NB GND GND sg13_hv_nmos w=2.25u l=2u ng=1
 xq1 q1 q1 VIN VIN sg13_hv_pmos w=100u l=0.45u ng=5
@@ -30,11 +30,13 @@ xsap AD IB VIN VIN sg13_hv_pmos w=5u l=2u ng=1
 * fast slope path: a second common-gate device at 80 uA, whose input pole
 * on 2 pF sits near 100 MHz, so the auxiliary gate follows about half of a
 * vout change up to the path's own crossover and the path's loop gets the
-* zero that its integrating gate lacks; without it that loop kept 11 to 22
-* degrees at zero load, with it 45 to 59 (loop bench, review item T2)
+* zero that its integrating gate lacks: this proportional term keeps that
+* loop at 46 degrees or more with the class-ab drive below, where the
+* integrating gate alone keeps 11 to 22 (loop bench, review items T2, W2)
 xsb AD VT sb GND sg13_hv_nmos w=30u l=0.45u ng=3
-* eight bias units, 5 % wider, since sb sits lower than the bias diode; at
-* 72 um the net current into ad left the auxiliary source 3.6 uA at slow_cold
+* sixteen bias units, 5 % wider, since sb sits lower than the bias diode,
+* so the net current into ad keeps the auxiliary source above 5 uA at
+* slow_cold
 xsbs sb NB GND GND sg13_hv_nmos w=76u l=2u ng=16
 xcsb VOUT sb cap_cmim w=32.7e-6 l=32.7e-6
 * returns the 80 uA to ad
@@ -43,7 +45,11 @@ xsbp AD IB VIN VIN sg13_hv_pmos w=80u l=2u ng=16
 * source drive, class ab on the whole dip
 * xdv's gate follows vout through 5 pF and is held at its 1 us level
 * (200 kohm to its 3 uA diode), so its current grows e-fold for each n vt
-* of dip below that level; xdo mirrors it five times onto ad
+* of dip below that level; xdo mirrors it five times onto ad. 24/1 um at
+* 3 uA keeps xdv and its diode in weak inversion, where the gain per volt
+* of dip is highest; five times, 15 uA of rest on ad, is the most that
+* leaves the path's own loop 45 degrees at zero load and slow_cold (46.1;
+* six gave 41.5), since the drive adds an integrator to that loop
 xdb dg NB GND GND sg13_hv_nmos w=2.7u l=2u ng=1
 xdg dg dg VIN VIN sg13_hv_pmos w=24u l=1u ng=2
 xrdv dg dh GND rppd w=1e-6 l=770e-6 b=0
@@ -51,9 +57,9 @@ xcdv VOUT dh cap_cmim w=57.7e-6 l=57.7e-6
 xdv dd dh VIN VIN sg13_hv_pmos w=24u l=1u ng=2
 xdd dd dd GND GND sg13_hv_nmos w=2u l=1u ng=1
 xdo AD dd GND GND sg13_hv_nmos w=10u l=1u ng=5
-* returns xdo's 15 uA at rest; l = 1 um in the mirrors keeps the return
-* within a few uA at fast_hot, where at 0.45 um the drive outran it and
-* the auxiliary source idled at 0.8 mA
+* returns xdo's 15 uA at rest; l = 1 um in xdd and xdo keeps xdo's rest
+* current within a few uA of this return at fast_hot, so the auxiliary
+* source idles where its clamp sets it
 xdu AD IB VIN VIN sg13_hv_pmos w=15u l=2u ng=3
 * auxiliary source and its 1:20 replica; 800 um, two thirds of mp, for
 * most of a 15 mA step; the replica joins mr's drain under the cascode
@@ -83,8 +89,8 @@ xuas ua NB GND GND sg13_hv_nmos w=2.25u l=2u ng=1
 xuad ua ua GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xdna fg ua GND GND sg13_hv_nmos w=4u l=0.45u ng=1
 * fast source mirrors the fg diode at 25, so it turns off with its drive
-* and does not hold vout up after the edge; a current-source pull-up on fg
-* left it on for 15 ns and the output rang
+* and does not hold vout up after the edge, as a current-source pull-up on
+* fg would, ringing the output
 xfgd fg fg VIN VIN sg13_hv_pmos w=6.4u l=0.45u ng=1
 * 160 um: 2 mA with fg at 0.3 V, 4 mA at 0 V, slow_cold
 xmf VOUT fg VIN VIN sg13_hv_pmos w=160u l=0.45u ng=8

@@ -22,6 +22,8 @@ import re
 import subprocess
 import sys
 
+from nodesets import blocks, check_run, read_nodes
+
 CORNERS = {"slow_cold": 1.6, "tt": 1.7, "fast_hot": 1.8}
 RANGES = [0, 1]
 TARGET = pathlib.Path("benches/igamma_nodesets.sp")
@@ -36,25 +38,6 @@ COMMAND = [
 # no diagonal entry, and KLU aborts the analysis on a node set there
 SKIP = re.compile(
     r"^(vs|vin|vref0|vref|range0|range|vl)$|\.dt$|#|^@|^xnet\.")
-
-
-def read_nodes(path):
-    nodes = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = re.match(r"\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        try:
-            name, value = match.groups()
-            value = float(value)
-        except (AttributeError, ValueError):
-            raise SystemExit(f"{path}:{number}: not read: {line.strip()}")
-        if not SKIP.search(name):
-            nodes[name] = value
-    # after a failed op, print all lists the constants' plot instead
-    if "vout" not in nodes or "boltz" in nodes:
-        raise SystemExit(f"{path}: not the bench's operating point")
-    return nodes
 
 
 def run(out):
@@ -76,32 +59,12 @@ def collect(out):
             # signoff names a run by the value as it reads it: 0 as 0.0
             name = f"{corner}_range_{float(value)!r}"
             folder = out / "spec" / "igamma" / name
-            log = folder / "run.log"
-            nodes = folder / "op_nodes.txt"
-            if not log.is_file() or not nodes.is_file():
-                raise SystemExit(f"{folder}: no run log or op_nodes.txt")
-            text = log.read_text()
-            if "simulation(s) aborted" in text:
-                raise SystemExit(f"{folder}: an analysis was aborted")
-            if "Transient op started" in text:
-                raise SystemExit(
-                    f"{folder}: operating point from the transient fallback, "
-                    "not used")
-            solution = read_nodes(nodes)
+            nodes = check_run(folder)
+            solution = read_nodes(nodes, SKIP)
             if "cmp" not in solution or solution["cmp"] > vdd / 2:
                 raise SystemExit(f"{folder}: the comparator is not low")
             solutions[(vdd, value)] = solution
     return solutions
-
-
-def quadratic(values, vdds):
-    """Newton form through three points, in (vdd - x0) and (vdd - x1)."""
-    x0, x1, x2 = vdds
-    y0, y1, y2 = values
-    d1 = (y1 - y0) / (x1 - x0)
-    d2 = ((y2 - y1) / (x2 - x1) - d1) / (x2 - x0)
-    return (f"{y0:.4f}{d1:+.4f}*(vdd-{x0:g})"
-            f"{d2:+.4f}*(vdd-{x0:g})*(vdd-{x1:g})")
 
 
 def write(solutions):
@@ -115,27 +78,9 @@ def write(solutions):
         "* core's layout. Each range's block gives every node as a quadratic",
         "* in vdd through slow_cold, tt and fast_hot (1.6, 1.7 and 1.8 V).",
     ]
-    counts = []
-    for index, value in enumerate(RANGES):
-        per_corner = [set(solutions[(vdd, value)]) for vdd in vdds]
-        names = sorted(set.intersection(*per_corner))
-        missing = sorted(set.union(*per_corner) - set(names))
-        if missing:
-            raise SystemExit(
-                f"range {value}: nodes not at every corner: "
-                + " ".join(missing))
-        if index == len(RANGES) - 1:
-            lines.append(".else")
-        else:
-            bound = (value + RANGES[index + 1]) / 2
-            keyword = ".if" if index == 0 else ".elseif"
-            lines.append(f"{keyword} (range < {bound:g})")
-        lines.append(f"* range = {value}")
-        for name in names:
-            values = [solutions[(vdd, value)][name] for vdd in vdds]
-            lines.append(f".nodeset v({name})={{{quadratic(values, vdds)}}}")
-        counts.append(len(names))
-    lines.append(".endif")
+    body, counts = blocks("range", RANGES, solutions, vdds,
+                          lambda value: f"range = {value}")
+    lines += body
     TARGET.write_text("\n".join(lines) + "\n")
     print(f"wrote {TARGET}: {' and '.join(map(str, counts))} nodes in "
           f"ranges {', '.join(map(str, RANGES))}", file=sys.stderr)

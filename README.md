@@ -258,6 +258,7 @@ when the run could not start or its report can't be read.
 | `tools/crossings_table.py` | the crossing-corner table, `doc/crossings.rst` |
 | `tools/loop_nodesets.py` | the loop bench's node sets, `benches/loop_nodesets.sp` (`make loop-nodesets`) |
 | `tools/igamma_nodesets.py` | the igamma bench's node sets, `benches/igamma_nodesets.sp` (`make igamma-nodesets`) |
+| `tools/nodesets.py` | what both node-set scripts share: reading an operating point, refusing a transient fallback, writing the quadratics |
 | `tools/gate_charge.py` | the gate-charge budget of the load step from the kit's devices, `doc/gate_charge.rst` (`make gate-charge`) |
 | `tools/layout_cmp_core.py`, `tools/pcell.py`, `tools/plot_layout.py` | the comparator core's layout, its PCells and its picture |
 | `tests/faults/` | patches that plant deliberate faults for signoff's fault check |
