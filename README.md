@@ -101,7 +101,7 @@ that is not met is listed with its reason and best figure in
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 00:18 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 01:08 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -111,7 +111,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 00:20 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 01:10 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -179,7 +179,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-24 00:20 UTC:
+in the clean-clone run whose report was written 2026-12-24 01:10 UTC:
 
 | check | result |
 |---|---|
@@ -288,18 +288,18 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 926.45 |
-| step | 3 | 3 | 266.51 |
-| steady | 10 | 10 | 1115.78 |
-| igamma | 60 | 60 | 1513.23 |
-| comparator | 90 | 90 | 655.57 |
-| loop | 24 | 24 | 73.49 |
-| output | 3 | 3 | 36.32 |
-| idle | 7 | 7 | 531.10 |
-| startup | 6 | 6 | 887.35 |
-| driver | 33 | 33 | 294.14 |
-| model | 6 | 6 | 733.39 |
-| total | | | 7033.33 |
+| regulation | 6 | 6 | 929.45 |
+| step | 3 | 3 | 256.91 |
+| steady | 10 | 10 | 1091.00 |
+| igamma | 60 | 60 | 1584.99 |
+| comparator | 90 | 90 | 680.04 |
+| loop | 24 | 24 | 64.43 |
+| output | 3 | 3 | 30.28 |
+| idle | 7 | 7 | 482.59 |
+| startup | 6 | 6 | 842.96 |
+| driver | 33 | 33 | 276.43 |
+| model | 6 | 6 | 709.35 |
+| total | | | 6948.44 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -310,14 +310,14 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 716.65 |
-| total | | | 716.65 |
+| comparator | 90 | 90 | 667.74 |
+| total | | | 667.74 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7750 s (129 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took 19 minutes of wall time on 8
-cores in a clean clone (reports written 2026-12-24 00:18 and 00:20 UTC).
+Together the two configurations took 7616 s (127 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 18 minutes of wall time on 8
+cores in a clean clone (reports written 2026-12-24 01:08 and 01:10 UTC).
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
