@@ -30,6 +30,7 @@ set num_threads=1
 * with the default sparse solver or a step limit above 1 ns
 option method=gear reltol=1e-4 klu
 save v(vout) v(lx) i(lout) v(vin) i(vsupply) v(pvs) i(vpsupply) v(xdut.sense)
++ v(xdut.vrefa) v(xdut.vfb)
 tran 1n $&tstop 0 1n uic
 rusage time
 let vout = v(vout)
@@ -41,8 +42,11 @@ let pvin = v(pvs)
 let ipvin = -i(vpsupply)
 * linear current from the replica, 20 times vsense over r_m
 let ilin = 20*v(xdut.sense)/993.6
+* the amplifier's pins, by which the level bench knows its mismatch sample
+let vrefa = v(xdut.vrefa)
+let vfb = v(xdut.vfb)
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat vout lx il vin ivin pvin ipvin ilin
+wrdata steady.dat vout lx il vin ivin pvin ipvin ilin vrefa vfb
 .endc
 .end

@@ -6,22 +6,25 @@ xbp1 NB IB VIN VIN sg13_hv_pmos w=10u l=2u ng=2
 xbn NB NB GND GND sg13_hv_nmos w=9u l=2u ng=2
 
 * stage 1
-* pair at 10 uA each, 0.5 uA/um, gm/id near 19 /V; 40 um2 a side for a
-* sigma near 1 mV
+* input offset sigma near 0.7 mV, most of it from the mirror, whose nmos
+* threshold mismatch is the kit's largest and reaches the input at gm3/gm1
+* pair at 10 uA each, gm/id near 12 /V, 160 um2 a side
 xtail tail IB VIN VIN sg13_hv_pmos w=20u l=2u ng=4
-xm1 v1 INP tail tail sg13_hv_pmos w=20u l=2u ng=2
-xm2 d2 INN tail tail sg13_hv_pmos w=20u l=2u ng=2
-* mirror at the bias unit density, so stage 2 balances at the same vgs
-xm3 d2 d2 GND GND sg13_hv_nmos w=9u l=2u ng=2
-xm4 v1 d2 GND GND sg13_hv_nmos w=9u l=2u ng=2
+xm1 v1 INP tail tail sg13_hv_pmos w=80u l=2u ng=8
+xm2 d2 INN tail tail sg13_hv_pmos w=80u l=2u ng=8
+* mirror at the bias unit's w/l, so stage 2 balances at the same vgs; 288 um2
+* a side, gm/id near 8 /V
+xm3 d2 d2 GND GND sg13_hv_nmos w=36u l=8u ng=4
+xm4 v1 d2 GND GND sg13_hv_nmos w=36u l=8u ng=4
 
 * stage 2
 * three bias units, 30 uA; long l keeps vdsat near 0.1 V for the low v2
 * at slow_cold
 xm6 v2 v1 GND GND sg13_hv_nmos w=27u l=2u ng=6
 xm7 v2 IB VIN VIN sg13_hv_pmos w=30u l=2u ng=6
-* miller cc of 2 pF (cmim 36.5 um square) with about 5 kohm zero resistor
-xcc v2 cz cap_cmim w=36.5e-6 l=36.5e-6
+* miller cc of 3.6 pF (cmim 49 um square) against the pair's gm, for an outer
+* crossover near 2 MHz; about 5 kohm zero resistor
+xcc v2 cz cap_cmim w=49e-6 l=49e-6
 xrz cz v1 GND rppd w=1e-6 l=19.2e-6 b=0
 cw2 v2 GND 20f
 

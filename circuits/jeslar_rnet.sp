@@ -37,4 +37,8 @@ xrf7 VFB f8 GND rppd w=1e-6 l=38.4e-6 b=0
 xrf8 f8 f9 GND rppd w=1e-6 l=38.4e-6 b=0
 xrf9 f9 f10 GND rppd w=1e-6 l=38.4e-6 b=0
 xrf10 f10 GND GND rppd w=1e-6 l=38.4e-6 b=0
+
+* 1 pF across the upper leg cancels the input pair's gate capacitance on vfb,
+* and its lead shortens the outer loop's recovery after a load step
+xff VOUT VFB cap_cmim w=25.8e-6 l=25.8e-6
 .ends
