@@ -1153,3 +1153,76 @@ aux_source_idle and aux_sink_idle at every corner. New rows of the
 project's own: answer_rise and k_rise on the output bench, amp_idle and
 boost_idle (each block's idle, printed at every corner) and
 rise_after_step on the step bench.
+
+Output level over mismatch
+--------------------------
+
+The output rows ran the regulation ramp with nominal devices only, so no
+run read the output level of a part with mismatch, and the VOUT error
+budget's 8 mV at 3 sigma for the amplifier's offset was never checked.
+The level bench (``python3 -m jeslar_measure.level``) now reads the
+regulated level of 30 fixed-seed mismatch samples from the operating point
+of the linear regulator with its idle power stage at zero load, whose
+blocks come in the top level's order, so that a seed draws for them what it
+draws in the whole circuit. It then runs the whole circuit in steady
+switching at 15 mA on the lowest and the highest sample, and refuses a run
+whose reference tap and offset are not the operating point's.
+
+Before the change, ``signoff sim signoff/jeslar.toml level`` at the three
+corners and ``signoff sim crossings/jeslar_crossings.toml level`` at
+slow_hot (ss, 1.6 V, 85 °C, wcs passives) gave, schematic with the
+extracted comparator core:
+
+- tt: the level's sigma 10.9 mV (1.0724 to 1.1153 V), the amplifier's
+  offset 32.5 mV at 3 sigma referred to VOUT, and at 15 mA 1.0599 V
+  (3 mA band) and 1.0623 V (1 mA band) on the lowest sample (seed 25),
+  1.1263 V on the highest (seed 18);
+- slow_cold 1.0605 V, fast_hot 1.0586 V and slow_hot 1.0514 V lowest, and
+  1.1305 V highest at slow_hot.
+
+mismatch_vout_low failed at every corner. The cause is stage 1's NMOS
+mirror of 9/2 um. The pair sat in strong inversion at a gm/ID of 7 /V
+(its comment said 19), so the mirror's threshold mismatch, 7 mV·um for
+sg13_hv_nmos against 4.5 for sg13_hv_pmos, reached the input at
+gm3/gm1 = 1.18, and the offset at the pins had a sigma of 3.9 mV.
+
+Attempts, each on the same 30 seeds at tt (operating points only unless a
+bench is named):
+
+- The mirror at four times its area (18/4 um) brought the level's sigma to
+  5.9 mV, not enough at slow_hot.
+- A mirror of lower w/l (9/8 or 18/8 um) lowered gm3/gm1, but stage 2's
+  input device is three bias units at 2 um, so v1 no longer matched the
+  mirror's gate and the level moved by up to 2.3 mV at fast_hot with every
+  sample.
+- The pair at 80/2 um (gm/ID 12 /V) and the mirror at 36/8 um (the bias
+  unit's w/l, 288 um² a side) gave 2.5 mV, but the outer loop's margin at
+  zero load fell from 70.6, 73.8 and 66.9 degrees to 37.3, 40.5 and 31.3
+  (loop bench, tt, slow_cold, fast_hot). gm1 rose 1.7 times, which moved
+  the crossover from 1.9 to 3 MHz and cost 25 degrees; the mirror's pole
+  cost 6 more.
+- The pair at 40/4 um kept gm1 and gave 57.5 degrees at tt, but a level
+  sigma of 3.2 mV and 8.7 mV at 3 sigma for the amplifier, over its budget.
+- Miller capacitance scaled with gm1 (3.4 pF) restored the crossover
+  (58.6 degrees at tt), but the step bench at tt gave a rise after the
+  rising edge of 52.9 mV and a release ringing of 64.0 mV, against 46.9
+  and 57.7 mV before.
+- The pair's 0.5 pF of gate capacitance on vfb, behind the string's 25 kohm,
+  was the rest of the lost margin. A capacitor across the upper leg cancels
+  it and adds lead. With 0.4 pF the rise at tt was still 48.6 mV, and with
+  0.8 pF the rise at slow_cold was 50.4 mV against 50.3.
+
+Kept: pair 80/2 um, mirror 36/8 um, Miller capacitor 3.6 pF and 1 pF across
+the feedback string's upper leg. The offset at the pins has a sigma of
+0.7 mV. Over the 30 samples the amplifier's share is 5.5 to 5.8 mV at
+3 sigma, and the level's sigma is 2.7 to 2.8 mV at every corner. The
+outer loop keeps 78.3, 81.6 and 73.2 degrees at zero load (tt, slow_cold,
+fast_hot), and no step row is worse at any corner than before.
+
+What is left of the level's spread is mostly the strings. The reference
+tap vrefa spreads by 0.42 mV sigma, 1.17 mV at VOUT, and the feedback
+ratio by 1.25 mV at VOUT, so the strings' share is 4.9 mV at 3 sigma
+against the budget's 2 mV for the string ratio. Their unit is one rppd
+stripe of 1 by 38.4 um. The stretch row string_ratio prints it, and
+``signoff/pending`` lists it, since this change leaves the divider as it
+was.

@@ -7,10 +7,11 @@ detector were built (R and Z rows), when the first whole-circuit netlist
 ran (L rows), when the output stage was split by function (T rows), when
 the split stage had landed (S rows), when the third round of the output
 stage, the modes and the trim were planned (U rows), when that round had
-landed (V rows) and when the fourth round was planned (W rows). Each fault below was shown with a concrete case. The
-last column names the bench and row of ``signoff/jeslar.toml`` that covers
-it; a row that is not met yet is listed in ``signoff/pending`` with its
-figure.
+landed (V rows), when the fourth round was planned (W rows) and when the
+output level was read over mismatch (X row). Each fault below was shown
+with a concrete case. The last column names the bench and row of
+``signoff/jeslar.toml`` that covers it; a row that is not met yet is
+listed in ``signoff/pending`` with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +429,9 @@ figure.
      - Both stay; the window pair's 20 uA sink on AD pays for the drive
        (3 + 3 + 15 uA) and the clamp (1.2 uA).
      - idle ``quiescent`` at tt; output bench idle by block.
+   * - X1
+     - high
+     - 15 mA under mismatch. Stage 1's 9/2 um mirror gave 3.9 mV offset
+       sigma, and VOUT fell to 1.051 V at ss, 1.6 V, 85 °C.
+     - Pair 80/2 um, mirror 36/8 um, Cc 3.6 pF, 1 pF across the upper leg.
+     - level ``mismatch_vout_low``, ``mismatch_vout_high``, ``amp_offset``.

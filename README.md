@@ -138,6 +138,15 @@ bench does the same with `make igamma-nodesets` (`benches/igamma_nodesets.sp`,
 from its nominal runs in both ranges with the extracted core); run it again
 after a change to any block of that bench or to the core's layout.
 
+The level bench is a command bench. In each corner and range it reads the
+regulated level of 30 fixed-seed mismatch samples (seeds 1 to 30 of the
+kit's mismatch sections) from the operating point of the linear regulator
+at zero load (`benches/level.sp`), then runs the whole circuit
+(`benches/steady.sp`) at 15 mA on the lowest and the highest of them. The
+linear regulator's blocks come first in the top level, so a seed draws the
+same mismatch for them in both decks, and the bench fails a steady run
+whose reference tap and amplifier offset differ from the operating point's.
+
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
 The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-23 17:25 UTC). The linear current is the replica current in R_m times 20.
@@ -238,9 +247,10 @@ cells and benches of `signoff/jeslar.toml` with corners of its own:
 transistors crossed against passives, supply and temperature (slow_hot,
 fast_hot_low, slow_bcs, fast_wcs), and sf and fs at both temperature ends
 for the comparator and the driver bench. Each block's shortest bench runs
-once at each corner without mismatch, and the step and steady benches run
-at slow_hot and fast_hot_low. CI runs only the configurations in
-`signoff/`, so it does not run these corners. The table is written whatever
+once at each corner without mismatch, the step and steady benches run at
+slow_hot and fast_hot_low, and the level bench with its mismatch samples at
+slow_hot, where the nominal part sits lowest at 15 mA. CI runs only the
+configurations in `signoff/`, so it does not run these corners. The table is written whatever
 the verdict, misses and failed runs included, and the target fails only
 when the run could not start or its report can't be read.
 
@@ -250,7 +260,7 @@ when the run could not start or its report can't be read.
 |---|---|
 | `circuits/` | one SPICE subcircuit a block (the enhancement path in `jeslar_boost.sp`), and the top `jeslar` |
 | `benches/` | the ngspice decks that signoff runs, and `board.sp` with the pads, bond wires and inductor |
-| `jeslar_measure/` | waveform measurements the decks' post scripts call |
+| `jeslar_measure/` | waveform measurements the decks' post scripts call, and the level bench (`python3 -m jeslar_measure.level`) |
 | `model/` | the behavioural model and its bench (`python3 -m model.bench`); its block decks are in `benches/model/` |
 | `tools/gmid.py` | gm/ID, I_D/W, gm/gds and f_T tables from sg13_hv sweeps (`make gmid`, into `build/gmid`) |
 | `tools/plot_steady.py`, `tools/readme_results.py` | the steady plot and the README tables |
