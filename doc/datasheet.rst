@@ -503,6 +503,28 @@ resistor network and output stage as schematics around it:
 
 .. core-characteristics:end
 
+Output level over mismatch
+--------------------------
+
+The rows mismatch_vout_low and mismatch_vout_high judge the output window
+on 30 fixed-seed mismatch samples at each corner. The level bench reads
+each sample's regulated level at zero load from the operating point of the
+linear regulator with its idle power stage, and runs the whole circuit in
+steady switching at 15 mA on the samples whose levels are lowest and
+highest, in both ranges. In the run named above the level spreads by
+LEVEL_SIGMA mV sigma at tt, slow_cold and fast_hot (schematic). The error
+amplifier's offset takes AMP_RANGE mV of it at 3 sigma referred to VOUT,
+within the 8 mV that the VOUT error budget gives it (amp_offset). The
+reference and feedback strings' mismatch adds STRING mV at 3 sigma, over
+the budget's 2 mV for the string ratio (string_ratio, a stretch row).
+
+The nominal part sits lowest at 15 mA at ss, 1.6 V and 85 °C. There the
+crossing configuration's level bench (``signoff sim
+crossings/jeslar_crossings.toml level --corner slow_hot``, run of
+2026-12-24 15:43 UTC, schematic with the extracted comparator core) gives
+1.0751 V on the lowest sample and 1.1151 V on the highest, both in the
+3 mA band.
+
 Load steps
 ----------
 
@@ -1156,42 +1178,41 @@ Typical performance curves
 
 Every curve is simulated at tt from the schematic with the comparator core
 extracted, unless its caption says otherwise, and is made by the make
-target named under it. The curves were made on 2026-12-23 from the sources
-of the clean-clone run named above, before the igamma bench's ramp and the
-1 mA band's stop time were shortened, which moves none of them.
+target named under it. The curves were made on 2026-12-24 from the
+circuits of the clean-clone run named above.
 
 .. figure:: steady.png
 
    VOUT, linear current and inductor current at 15 mA, 1.7 V, 3 mA band
-   (``make steady``, run of 2026-12-23 17:25 UTC).
+   (``make steady``, run of 2026-12-24 16:02 UTC).
 
 .. figure:: regulation.png
 
    VOUT over a 0 to 15 mA load ramp at 1.6 and 1.8 V
-   (``make plot-regulation``, run of 2026-12-23 17:28 UTC).
+   (``make plot-regulation``, run of 2026-12-24 15:41 UTC).
 
 .. figure:: step.png
 
-   Load step from 0 to 15 mA and release, 100 ns edges (``make plot-step``, run of 2026-12-23 17:29 UTC).
+   Load step from 0 to 15 mA and release, 100 ns edges (``make plot-step``, run of 2026-12-24 15:43 UTC).
 
 .. figure:: loop.png
 
    Gain and phase of the outer loop at 0 and 15 mA of linear current
-   (``make plot-loop``, run of 2026-12-23 17:29 UTC).
+   (``make plot-loop``, run of 2026-12-24 15:43 UTC).
 
 .. figure:: efficiency.png
 
-   Efficiency over load at 1.6 and 1.8 V, 3 mA band (``make plot-efficiency``, run of 2026-12-23 17:37 UTC).
+   Efficiency over load at 1.6 and 1.8 V, 3 mA band (``make plot-efficiency``, run of 2026-12-24 15:50 UTC).
 
 .. figure:: fsw.png
 
    Switching frequency over load, transistors and model, in both bands
-   (``make plot-fsw``, run of 2026-12-23 17:49 UTC).
+   (``make plot-fsw``, run of 2026-12-24 16:00 UTC).
 
 .. figure:: comparator.png
 
    Comparator output against its differential input in both bands
-   (``make plot-comparator``, run of 2026-12-23 17:29 UTC).
+   (``make plot-comparator``, run of 2026-12-24 15:43 UTC).
 
 .. figure:: cmp_core_layout.png
 

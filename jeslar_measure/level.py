@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.bench import environment
 from model.spice import SimulationError, figures, mismatch_header, prepare, run
 
 from .waves import MeasureError, cycle_window, extremes, read, require, window_mean
@@ -30,22 +31,6 @@ ILOAD = "15m"
 SAME_VREFA = 20e-6
 SAME_OFFSET = 0.1e-3
 CYCLES = 5
-
-
-def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_RANGE"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise SimulationError(f"not set: {missing} (run this under signoff)")
-    values = {name: os.environ[name] for name in names}
-    try:
-        vdd = float(values["SIGNOFF_VDD"])
-        band = int(float(values["SIGNOFF_RANGE"]))
-    except ValueError as error:
-        raise SimulationError(f"SIGNOFF_VDD or SIGNOFF_RANGE: {error}") from None
-    if band not in (0, 1):
-        raise SimulationError(f"SIGNOFF_RANGE = {band}, 0 or 1 expected")
-    return values, vdd, band
 
 
 class Runner:

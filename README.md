@@ -149,7 +149,7 @@ whose reference tap and amplifier offset differ from the operating point's.
 
 ![VOUT, linear current and inductor current at 15 mA, tt, 3 mA band](doc/steady.png)
 
-The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-23 17:25 UTC). The linear current is the replica current in R_m times 20.
+The plot is from the schematic with the comparator core extracted, at tt and 1.7 V, 15 mA load, 3 mA band, made by `make steady` (run of 2026-12-24 16:02 UTC). The linear current is the replica current in R_m times 20.
 
 ## Sign-off
 
