@@ -32,13 +32,10 @@ iload vl 0 pwl(0 0 2u 0 7u 6m 12u 0)
 
 * node sets at the bench's own operating points in each range, written by
 * tools/igamma_nodesets.py (make igamma-nodesets). They start the
-* comparator low, as at zero load. At slow_cold the operating point of
-* mismatch samples 3 and 9 in the low range and sample 9 in the high range
-* still comes through ngspice's transient fallback, since the fast source's
-* trigger rests at its threshold at zero load there (listed in
-* signoff/pending); of the other 57 runs of the three corners, sample 3 in
-* the high range at slow_cold converges through gmin stepping and the rest
-* converge from them directly
+* comparator low, as at zero load. A sample whose fast source's trigger
+* rests at its threshold at zero load can still reach its operating point
+* only through ngspice's transient fallback, as three samples at slow_cold
+* did with the draws of an earlier netlist
 .include benches/igamma_nodesets.sp
 
 .control

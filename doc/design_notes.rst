@@ -1214,10 +1214,33 @@ bench is named):
 
 Kept: pair 80/2 um, mirror 36/8 um, Miller capacitor 3.6 pF and 1 pF across
 the feedback string's upper leg. The offset at the pins has a sigma of
-0.7 mV. Over the 30 samples the amplifier's share is 5.5 to 5.8 mV at
-3 sigma, and the level's sigma is 2.7 to 2.8 mV at every corner. The
-outer loop keeps 78.3, 81.6 and 73.2 degrees at zero load (tt, slow_cold,
-fast_hot), and no step row is worse at any corner than before.
+0.7 mV. The clean-clone run of ``.ci/run`` whose report was written
+2026-12-24 16:23 UTC gave, at tt, slow_cold and fast_hot (schematic with
+the extracted comparator core):
+
+- level bench: the level's sigma 2.76, 2.70 and 2.80 mV, the amplifier's
+  offset 5.73, 5.54 and 5.89 mV at 3 sigma referred to VOUT, and at 15 mA
+  1.0808, 1.0807 and 1.0787 V lowest and 1.1126, 1.1112 and 1.1128 V
+  highest (mismatch_vout_low and mismatch_vout_high met);
+- step: undershoot 71.3, 68.8 and 74.2 mV (71.8, 68.9 and 74.7 before),
+  overshoot 77.9, 78.5 and 69.2 mV (78.7, 78.7 and 69.9), the rise after
+  the rising edge 42.9, 49.8 and 36.5 mV (46.9, 50.3 and 43.6),
+  step_ringing 41.71, 38.11 and 43.48 mV (41.74, 38.15 and 43.54) and
+  release_ringing 56.2, 65.3 and 9.16 mV (57.7, 68.4 and 10.2), so that
+  release_ringing is met at fast_hot;
+- loop: phase_margin 50.9, 54.1 and 47.1 degrees (50.9, 54.1 and 47.3),
+  the outer loop 78.3, 81.6 and 73.2 degrees at zero load, loop_sourcing
+  42.8, 46.0 and 41.0 (42.9, 45.8 and 41.2), loop_sinking 24.9, 25.7 and
+  24.1 (25.2, 26.1 and 24.4);
+- ripple 21.0, 20.7 and 22.4 mV, quiescent 790.3 uA at tt, I_gamma 1.81
+  to 2.29 mA over its samples, every row that was met before still met.
+
+The phase margin row at fast_hot lost 0.16 degrees and the pending loop
+rows 0.1 to 0.4 degrees. The capacitor that jeslar_rnet gained shifts the
+mismatch draws of every device after it, so the comparator's offset sigma
+moved from 1.28 to 1.04 mV at most on the same layout, and none of the
+60 igamma runs now reaches its operating point through the transient
+fallback, where three did with the earlier draws.
 
 What is left of the level's spread is mostly the strings. The reference
 tap vrefa spreads by 0.42 mV sigma, 1.17 mV at VOUT, and the feedback

@@ -380,12 +380,11 @@ listed in ``signoff/pending`` with its figure.
        through the transient fallback because the node sets did not name
        the fast source's nodes.
      - Node sets written by ``make igamma-nodesets`` from the bench's own
-       operating points. At slow_cold three runs (samples 3 and 9 low,
-       sample 9 high) still fall back, where the fast source's trigger
-       rests at its threshold; a wider hold-off that cured them cost
-       undershoot at fast_hot and was not kept (design notes).
-     - igamma logs at every corner and sample; the three fallbacks are
-       listed in ``signoff/pending`` (``igamma_fallback``).
+       operating points. Three runs at slow_cold still fell back with the
+       fourth round's draws, where the fast source's trigger rests at its
+       threshold. With the present netlist's draws none of the 60 does.
+     - igamma logs at every corner and sample, searched for the fallback
+       after each run.
    * - V7
      - medium
      - idle at zero load. 787 uA at tt; the amplifier draws 432 uA and

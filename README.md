@@ -60,48 +60,52 @@ that is not met is listed with its reason and best figure in
 <!-- results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| vout_low | min 1.067 | V | 1.086 | 1.085 | 1.085 | met | schematic, jeslar_cmp_core extracted |
-| vout_high | max 1.133 | V | 1.111 | 1.112 | 1.109 | met | schematic, jeslar_cmp_core extracted |
-| undershoot | max 60 | mV | 71.77 | 68.92 | 74.73 | pending | schematic, jeslar_cmp_core extracted |
-| overshoot | max 60 | mV | 78.71 | 78.7 | 69.87 | pending | schematic, jeslar_cmp_core extracted |
-| ripple | max 30 | mV | 22.82 | 24.26 | 22.77 | met | schematic, jeslar_cmp_core extracted |
-| comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | schematic, jeslar_cmp_core extracted |
-| igamma | 1.4 to 2.6 | mA | 1.921 | 1.793 | 2.238 | met | schematic, jeslar_cmp_core extracted |
-| phase_margin | min 45 | deg | 50.93 | 54.09 | 47.28 | met | schematic |
-| quiescent | max 800 | uA | 790.2 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| vout_low | min 1.067 | V | 1.086 | 1.086 | 1.086 | met | schematic, jeslar_cmp_core extracted |
+| vout_high | max 1.133 | V | 1.109 | 1.109 | 1.109 | met | schematic, jeslar_cmp_core extracted |
+| undershoot | max 60 | mV | 71.33 | 68.78 | 74.22 | pending | schematic, jeslar_cmp_core extracted |
+| overshoot | max 60 | mV | 77.89 | 78.5 | 69.22 | pending | schematic, jeslar_cmp_core extracted |
+| ripple | max 30 | mV | 21.03 | 20.72 | 22.39 | met | schematic, jeslar_cmp_core extracted |
+| comparator_offset | max 2 (sigma) | mV | 1.036 | 1.006 | 1.044 | met | schematic, jeslar_cmp_core extracted |
+| igamma | 1.4 to 2.6 | mA | 2.082 | 1.809 | 2.287 | met | schematic, jeslar_cmp_core extracted |
+| phase_margin | min 45 | deg | 50.86 | 54.06 | 47.12 | met | schematic |
+| quiescent | max 800 | uA | 790.3 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | efficiency | min 70 | % | 72.64 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
-| fsw_low_range | 0.7 to 1.5 | MHz | 0.7413 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
-| fsw_high_range | 2 to 4.5 | MHz | 2.222 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_low_range | 0.7 to 1.5 | MHz | 0.7412 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
+| fsw_high_range | 2 to 4.5 | MHz | 2.224 | n/a | n/a | stretch met | schematic, jeslar_cmp_core extracted |
 | hybrid_typical | min 80 | % | 86.13 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
 | hybrid_corners | min 80 | % | 86.13 | 86.99 | 85.05 | met | schematic, jeslar_cmp_core extracted |
-| startup | max 10 | us | 0.02948 | 0.08752 | -0 | met | schematic, jeslar_cmp_core extracted |
-| model_fsw | max 15 | % | 1.384 | 2.982 | 0.7318 | met | model against schematic, jeslar_cmp_core extracted |
+| startup | max 10 | us | 0.03029 | 0.08759 | -0 | met | schematic, jeslar_cmp_core extracted |
+| model_fsw | max 15 | % | 1.39 | 2.829 | 0.7688 | met | model against schematic, jeslar_cmp_core extracted |
 | dead_time | min 1 | ns | 3.291 | 3.543 | 3.08 | met | schematic |
-| loop_sourcing | min 45 | deg | 42.91 | 45.79 | 41.19 | pending | schematic |
-| loop_sinking | min 45 | deg | 25.23 | 26.12 | 24.43 | pending | schematic |
-| enhancement_margin | min 45 | deg | 53.37 | 46.13 | 62.81 | met | schematic |
-| mn_standing | 20 to 50 | uA | 26.66 | 20.83 | 48.92 | met | schematic, jeslar_cmp_core extracted |
-| idle_after_release | max 200 | uA | 9.844e-05 | 1.422e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
-| idle_current | none | uA | 790.2 | 562.1 | 1087 | stretch, measured | schematic, jeslar_cmp_core extracted |
-| release_reverse_current | min -1 | mA | -0.03656 | -0.132 | 2.188e-05 | met | schematic, jeslar_cmp_core extracted |
+| mismatch_vout_low | min 1.067 | V | 1.081 | 1.081 | 1.079 | met | schematic, jeslar_cmp_core extracted |
+| mismatch_vout_high | max 1.133 | V | 1.113 | 1.111 | 1.113 | met | schematic, jeslar_cmp_core extracted |
+| amp_offset | max 8 | mV | 5.732 | 5.544 | 5.89 | met | schematic, jeslar_cmp_core extracted |
+| string_ratio | max 2 | mV | 4.923 | 4.923 | 4.921 | stretch miss | schematic, jeslar_cmp_core extracted |
+| loop_sourcing | min 45 | deg | 42.83 | 45.95 | 41.03 | pending | schematic |
+| loop_sinking | min 45 | deg | 24.86 | 25.73 | 24.05 | pending | schematic |
+| enhancement_margin | min 45 | deg | 53.61 | 46.33 | 64.22 | met | schematic |
+| mn_standing | 20 to 50 | uA | 26.48 | 20.71 | 44.27 | met | schematic, jeslar_cmp_core extracted |
+| idle_after_release | max 200 | uA | 9.843e-05 | 1.531e-06 | 0.02218 | met | schematic, jeslar_cmp_core extracted |
+| idle_current | none | uA | 790.3 | 562.2 | 1088 | stretch, measured | schematic, jeslar_cmp_core extracted |
+| release_reverse_current | min -1 | mA | -0.03657 | -0.1322 | 2.199e-05 | met | schematic, jeslar_cmp_core extracted |
 | zcd_reverse_current | min -0.5 | mA | 0.3078 | 0.1406 | 0.4755 | met | schematic |
-| answer_rise | max 5 | ns | 10.3 | 10.83 | 9.555 | pending | schematic |
-| k_rise | min 6 | mS/ns | 2.365 | 2.365 | 2.341 | pending | schematic |
-| amp_idle | none | uA | 441.8 | 319.8 | 600.4 | stretch, measured | schematic |
-| boost_idle | none | uA | 257.9 | 174.8 | 367 | stretch, measured | schematic |
-| aux_source_idle | 5 to 150 | uA | 21.62 | 5.223 | 44.76 | met | schematic |
-| aux_sink_idle | 3 to 80 | uA | 23.22 | 5.457 | 40.2 | met | schematic |
-| rise_after_step | max 30 | mV | 46.93 | 50.27 | 43.61 | pending | schematic, jeslar_cmp_core extracted |
-| step_ringing | max 10 | mV | 41.74 | 38.15 | 43.54 | pending | schematic, jeslar_cmp_core extracted |
-| release_ringing | max 10 | mV | 57.71 | 68.37 | 10.2 | pending | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion | max 15 | mV | 12.97 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_slow_cold | max 15 | mV | n/a | 13.82 | n/a | met | schematic, jeslar_cmp_core extracted |
-| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 13.45 | met | schematic, jeslar_cmp_core extracted |
+| answer_rise | max 5 | ns | 10.3 | 10.83 | 9.547 | pending | schematic |
+| k_rise | min 6 | mS/ns | 2.401 | 2.376 | 2.418 | pending | schematic |
+| amp_idle | none | uA | 441.9 | 319.9 | 600.7 | stretch, measured | schematic |
+| boost_idle | none | uA | 257.9 | 174.8 | 366.8 | stretch, measured | schematic |
+| aux_source_idle | 5 to 150 | uA | 21.61 | 5.231 | 44.67 | met | schematic |
+| aux_sink_idle | 3 to 80 | uA | 23.23 | 5.443 | 40.33 | met | schematic |
+| rise_after_step | max 30 | mV | 42.86 | 49.78 | 36.46 | pending | schematic, jeslar_cmp_core extracted |
+| step_ringing | max 10 | mV | 41.71 | 38.11 | 43.48 | pending | schematic, jeslar_cmp_core extracted |
+| release_ringing | max 10 | mV | 56.2 | 65.32 | 9.157 | pending | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion | max 15 | mV | 12.4 | n/a | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_slow_cold | max 15 | mV | n/a | 12.91 | n/a | met | schematic, jeslar_cmp_core extracted |
+| band_edge_excursion_fast_hot | max 15 | mV | n/a | n/a | 13.38 | met | schematic, jeslar_cmp_core extracted |
 | damper_overlap | max 0 | ns | 0 | 0 | 0 | met | schematic |
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 01:08 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 16:23 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -109,9 +113,9 @@ The drawn comparator core, alone:
 <!-- core-results:begin -->
 | Row | Limit | Unit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| comparator_offset | max 2 (sigma) | mV | 1.25 | 1.191 | 1.281 | met | layout |
+| comparator_offset | max 2 (sigma) | mV | 1.036 | 1.006 | 1.044 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 01:10 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 16:24 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -188,7 +192,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-24 01:10 UTC:
+in the clean-clone run whose report was written 2026-12-24 16:24 UTC:
 
 | check | result |
 |---|---|
@@ -196,18 +200,20 @@ in the clean-clone run whose report was written 2026-12-24 01:10 UTC:
 | LVS | 18 devices and 8 ports match |
 | extracted wiring | 614.6 fF |
 | area | 14443 um2 |
-| offset sigma, 30 samples, tt / slow_cold / fast_hot | 1.250 / 1.191 / 1.281 mV (limit 2) |
+| offset sigma, 30 samples, tt / slow_cold / fast_hot | 1.036 / 1.006 / 1.044 mV (limit 2) |
 | planted fault latch_gate_on_own_drain | caught by LVS |
 
-A sigma from 30 samples is known to about 13 %, and the extraction
-numbers the devices anew with each layout, so the fixed seeds give them
-other draws and the figure can move by that much between two layouts of
-the same devices. Without
+A sigma from 30 samples is known to about 13 %. The fixed seeds give the
+core's devices other draws whenever a device is added or renumbered ahead
+of them: the extraction numbers the devices anew with each layout, and the
+comparator bench instantiates the resistor network before the core, so the
+capacitor that jeslar_rnet gained across its feedback string moved the
+figure from 1.250, 1.191 and 1.281 mV to the values above. Without
 mismatch at tt (`signoff sim signoff/jeslar_cmp_core.toml comparator
 --corner tt --samples 0`) the extracted core gives 16.11 ns rising and
 15.99 ns falling delay, where the schematic gives 15.69 and 15.86 ns on
 the same bench; over the 90 samples of the run above the delays span
-15.1 to 16.9 ns.
+14.9 to 16.9 ns.
 `signoff/jeslar.toml` names the core's layout, so every whole-circuit
 bench simulates the extracted core.
 
@@ -298,18 +304,19 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| regulation | 6 | 6 | 929.45 |
-| step | 3 | 3 | 256.91 |
-| steady | 10 | 10 | 1091.00 |
-| igamma | 60 | 60 | 1584.99 |
-| comparator | 90 | 90 | 680.04 |
-| loop | 24 | 24 | 64.43 |
-| output | 3 | 3 | 30.28 |
-| idle | 7 | 7 | 482.59 |
-| startup | 6 | 6 | 842.96 |
-| driver | 33 | 33 | 276.43 |
-| model | 6 | 6 | 709.35 |
-| total | | | 6948.44 |
+| level | 6 | 6 | 1102.36 |
+| regulation | 6 | 6 | 880.43 |
+| step | 3 | 3 | 250.07 |
+| steady | 10 | 10 | 1117.17 |
+| igamma | 60 | 60 | 1415.65 |
+| comparator | 90 | 90 | 593.39 |
+| loop | 24 | 24 | 43.47 |
+| output | 3 | 3 | 30.81 |
+| idle | 7 | 7 | 477.55 |
+| startup | 6 | 6 | 862.62 |
+| driver | 33 | 33 | 243.48 |
+| model | 6 | 6 | 711.70 |
+| total | | | 7728.71 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -320,14 +327,16 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 667.74 |
-| total | | | 667.74 |
+| comparator | 90 | 90 | 602.36 |
+| total | | | 602.36 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 7616 s (127 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took 18 minutes of wall time on 8
-cores in a clean clone (reports written 2026-12-24 01:08 and 01:10 UTC).
+Together the two configurations took 8331 s (139 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 20 minutes of wall time on 8
+cores in a clean clone (reports written 2026-12-24 16:23 and 16:24 UTC).
+The level bench's 30 operating points in each run take seconds; its time
+is that of the two whole-circuit runs at 15 mA.
 The analysis time that ngspice prints grows when eight runs share the
 machine, so the same benches can sum to 10 or 20 % more in another run.
