@@ -1249,3 +1249,22 @@ against the budget's 2 mV for the string ratio. Their unit is one rppd
 stripe of 1 by 38.4 um. The stretch row string_ratio prints it, and
 ``signoff/pending`` lists it, since this change leaves the divider as it
 was.
+
+Level bench, reading its samples
+--------------------------------
+
+The regulated level was first read from a whole-circuit transient at zero
+load, 30 of them a run. With a step limit of 5 ns it stalled on seed 1 at
+2.5 us (timestep too small), when the buck fires once at start-up, and
+with 1 ns it took about 20 s a sample. The whole circuit's ``.op`` found no
+operating point, even through the transient fallback. The linear
+regulator's own operating point, with its blocks first as in the top level,
+gave the whole circuit's level to 0.1 uV on seeds 25 and 18 at tt, in
+0.3 s, so the bench reads that.
+
+The check that a whole-circuit run drew the same sample first compared
+vout just before the load came on at 4 us. At slow_cold the buck that
+fires at start-up was still holding vout 36 mV above its level there, and
+the check refused a run whose draws were right. The check now compares
+the reference tap and the amplifier's offset, averaged over the last
+cycles at 15 mA, which the load moves by microvolts.

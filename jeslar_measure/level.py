@@ -6,7 +6,6 @@ simulation or missing figure exits 1.
 """
 
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from model.bench import environment
-from model.spice import SimulationError, figures, mismatch_header, prepare, run
+from model.spice import SimulationError, figures, mismatch_header, prepare, print_figures, run
 
 from .waves import MeasureError, cycle_window, extremes, read, require, window_mean
 
@@ -27,7 +26,7 @@ ILOAD = "15m"
 # a steady run drew the level bench's mismatch for its sample when its
 # reference tap and amplifier offset, averaged over the last cycles, are the
 # operating point's; over the samples they spread by 0.42 and 0.7 mV sigma,
-# and 15 mA of load moves them by about 1 and 10 uV
+# and at slow_cold in the 1 mA band 15 mA of load moved them by 0.3 and 6 uV
 SAME_VREFA = 20e-6
 SAME_OFFSET = 0.1e-3
 CYCLES = 5
@@ -125,13 +124,7 @@ def main(argv=None):
     except (SimulationError, MeasureError, OSError) as error:
         print(f"level bench: {error}", file=sys.stderr)
         return 1
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            print(f"level bench: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(printed, "level bench")
 
 
 if __name__ == "__main__":

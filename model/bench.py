@@ -17,7 +17,7 @@ from jeslar_measure.waves import MeasureError, read
 from . import equations
 from .extract import (TabulatedImpedance, fit_error, noise_density, output_admittance,
                       output_capacitance)
-from .spice import SimulationError, figures, mismatch_header, prepare, run
+from .spice import SimulationError, figures, mismatch_header, prepare, print_figures, run
 
 # the bench's inductor and its series resistance (architecture, section
 # "Operation"; benches/board.sp)
@@ -89,13 +89,7 @@ def main(argv=None):
     except (SimulationError, equations.ModelError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    for name, value in printed.items():
-        if not math.isfinite(value):
-            print(f"model bench: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(printed, "model bench")
 
 
 def evaluate(runner, vdd, band, corner):

@@ -6,9 +6,11 @@ and the parameters of the corner set on its .param lines. ngspice runs it
 with one thread, in the run folder; a failed run raises SimulationError.
 """
 
+import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 # the leaf cells come from signoff's netlist (the comparator core from its
@@ -139,3 +141,15 @@ def figures(text, names, where):
     if missing:
         raise SimulationError(f"{where}: {missing} not printed")
     return {name: found[name] for name in names}
+
+
+def print_figures(printed, bench):
+    """Prints each figure as 'name = value' for signoff; returns 1 without
+    printing any when one is not finite, else 0."""
+    for name, value in printed.items():
+        if not math.isfinite(value):
+            print(f"{bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    return 0
