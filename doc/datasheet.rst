@@ -78,6 +78,10 @@ output capacitance             100 pF cmim on chip, no external capacitor
 reference VREF                 1.1 V through 50 ohm
 =============================  ==============================================
 
+The output window holds for a steady input. No bench steps the input,
+and a step of the input from 1.6 to 1.8 V and back in 1 us at 15 mA takes
+VOUT briefly outside 1.067 to 1.133 V.
+
 Electrical characteristics
 --------------------------
 
@@ -134,7 +138,7 @@ not met and is listed with its best figure and reason in
      - 74.22
      - pending
      - schematic, jeslar_cmp_core extracted
-   * - output rise above its settled value after a 15 to 0 mA load step with a 100 ns edge
+   * - output rise above its settled value after a 15 to 0 mA load step with a 100 ns edge, read on a release 8 us after the step, see Load steps
      - overshoot
      - max 60
      - mV
@@ -575,7 +579,10 @@ start until the stage's added current reaches half the load's, and K is the
 stage's current change over the ramp's second half divided by the integral
 of the output's error over it. The whole-circuit step bench gives each
 edge's part of the undershoot and overshoot rows, which are taken over the
-whole response to both edges.
+whole response to both edges. Its release comes 8 us after the step, and
+the rise on the release depends on where in the buck's switching cycle the
+release falls, so a release at another point of the cycle can rise
+further than the figures below. No bench sweeps the release time.
 
 .. load-step:begin
 
@@ -1268,3 +1275,15 @@ specification's three (``doc/crossings.rst``) add a ripple miss at ss,
 1.6 V and 85 °C (33.8 mV) and an auxiliary source idle of 4.6 uA against
 5 uA at ss with bcs passives. The enable and quiet modes, the trim of
 I_gamma and the drawn sense network are not built yet.
+
+Until the soft-start is built, VOUT leaves its window at start-up. The
+step bench ramps the supplies in 1 us at zero load, and in its run of
+2026-12-24 17:07 UTC (schematic, comparator core extracted) VOUT peaks at
+1.36 V at slow_cold, 1.23 V at tt and 1.17 V at fast_hot. At slow_cold it
+follows the input to within 0.1 V near the ramp's end and stays inside
+the window only from 3.3 us after the supplies start, against 1.5 and
+1.7 us at tt and fast_hot. These figures were read from the bench's
+waveform before the load comes on, and no row reads them. No bench ramps
+the input faster; a faster ramp leaves the loop less time, so VOUT can
+follow the input nearly to its level for a moment. Design review item S4
+found the overshoot on an earlier netlist, with a 1.25 V peak.

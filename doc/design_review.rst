@@ -7,8 +7,9 @@ detector were built (R and Z rows), when the first whole-circuit netlist
 ran (L rows), when the output stage was split by function (T rows), when
 the split stage had landed (S rows), when the third round of the output
 stage, the modes and the trim were planned (U rows), when that round had
-landed (V rows), when the fourth round was planned (W rows) and when the
-output level was read over mismatch (X row). Each fault below was shown
+landed (V rows), when the fourth round was planned (W rows), when the
+output level was read over mismatch (X row) and when the datasheet was
+read against the circuit (Y row). Each fault below was shown
 with a concrete case. The last column names the bench and row of
 ``signoff/jeslar.toml`` that covers it; a row that is not met yet is
 listed in ``signoff/pending`` with its figure.
@@ -434,3 +435,10 @@ listed in ``signoff/pending`` with its figure.
        sigma, and VOUT fell to 1.051 V at ss, 1.6 V, 85 °C.
      - Pair 80/2 um, mirror 36/8 um, Cc 3.6 pF, 1 pF across the upper leg.
      - level ``mismatch_vout_low``, ``mismatch_vout_high``, ``amp_offset``.
+   * - Y1
+     - medium
+     - datasheet. Start-up overshoot, fast input steps and the overshoot
+       figure's one release time went unsaid.
+     - Operating conditions, Limitations, Load steps, the overshoot row and
+       its pending reason say so.
+     - none; documents only.

@@ -90,6 +90,12 @@ GATE_ROWS = [
 ]
 
 
+# what a row's limit text leaves out and a reader of the datasheet needs
+ROW_NOTES = {
+    "overshoot": "read on a release 8 us after the step, see Load steps",
+}
+
+
 def bench_figures(runs_folder, bench, corners):
     # every figure a bench's run printed at each corner, from its log and its post's
     found = {}
@@ -142,7 +148,10 @@ def characteristics(config, report, values, sources, root):
     rows = []
     for row in config["spec"]:
         measured = values.get(row["name"], {})
-        rows.append([row.get("about", row["name"]).split(" (")[0], row["name"], limit_text(row),
+        parameter = row.get("about", row["name"]).split(" (")[0]
+        if row["name"] in ROW_NOTES:
+            parameter += f", {ROW_NOTES[row['name']]}"
+        rows.append([parameter, row["name"], limit_text(row),
                      row.get("unit", ""), *corner_cells(row, corners, measured),
                      row_status(row, items, stretch, bool(measured)),
                      row_source(row, config, sources, root)])
