@@ -1268,3 +1268,18 @@ fires at start-up was still holding vout 36 mV above its level there, and
 the check refused a run whose draws were right. The check now compares
 the reference tap and the amplifier's offset, averaged over the last
 cycles at 15 mA, which the load moves by microvolts.
+
+Start-up overshoot on the present netlist
+-----------------------------------------
+
+The step bench ramps the supplies in 1 us at zero load before its load
+step, and its waveform from the clean-clone run of 2026-12-24 17:52 UTC
+(schematic, comparator core extracted) peaks at 1.36 V at slow_cold,
+above the 1.25 V of review item S4 on an earlier netlist. Near the
+ramp's end VOUT is within 0.1 V of the input, so the regulator has not
+taken hold by then. It then holds about 1.149 V while the buck pumps the
+inductor to 4.1 mA into the unloaded output, falls to 1.003 V when the
+inductor empties, and stays in its window only from 3.3 us. Which node
+holds the loop off during the ramp was not traced. The fix is the
+soft-start and the buck hold-off of the modes, which are not built
+(``enable_and_quiet_modes`` in ``signoff/pending``).
