@@ -105,7 +105,7 @@ that is not met is listed with its reason and best figure in
 | switch_resistance_p | max 5 | ohm | 3.565 | 4.001 | 3.18 | met | schematic |
 | switch_resistance_n | max 5 | ohm | 3.054 | 2.815 | 3.2 | met | schematic |
 
-Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 17:52 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar.toml` (configuration jeslar, verdict OPEN), whose report was written 2026-12-24 18:32 UTC. Source: schematic, with jeslar_cmp_core from its extracted layout wherever a bench holds it. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- results:end -->
 
 The drawn comparator core, alone:
@@ -115,7 +115,7 @@ The drawn comparator core, alone:
 |---|---|---|---|---|---|---|---|
 | comparator_offset | max 2 (sigma) | mV | 1.036 | 1.006 | 1.044 | met | layout |
 
-Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 17:53 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
+Made by `signoff run signoff/jeslar_cmp_core.toml` (configuration jeslar_cmp_core, verdict PASS), whose report was written 2026-12-24 18:34 UTC. Source: layout. Each corner shows the worst value over the row's conditions and samples, n/a marks a corner at which the row does not run, and the source column gives the netlist that signoff simulated for the row.
 <!-- core-results:end -->
 
 ## Running it
@@ -192,7 +192,7 @@ schematic's devices and drops the shorted dummies.
 `signoff run signoff/jeslar_cmp_core.toml` (verdict PASS) judges the
 core alone, with the bias, resistor network and output stage as
 schematics around it. The figures below are from the extracted layout,
-in the clean-clone run whose report was written 2026-12-24 17:53 UTC:
+in the clean-clone run whose report was written 2026-12-24 18:34 UTC:
 
 | check | result |
 |---|---|
@@ -304,19 +304,19 @@ of the project and are not in these sums.
 <!-- benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| level | 6 | 6 | 1222.99 |
-| regulation | 6 | 6 | 817.47 |
-| step | 3 | 3 | 229.01 |
-| steady | 10 | 10 | 1090.17 |
-| igamma | 60 | 60 | 1463.83 |
-| comparator | 90 | 90 | 595.57 |
-| loop | 24 | 24 | 45.07 |
-| output | 3 | 3 | 31.30 |
-| idle | 7 | 7 | 532.35 |
-| startup | 6 | 6 | 925.37 |
-| driver | 33 | 33 | 245.97 |
-| model | 6 | 6 | 736.88 |
-| total | | | 7935.98 |
+| level | 6 | 6 | 1423.94 |
+| regulation | 6 | 6 | 956.60 |
+| step | 3 | 3 | 272.66 |
+| steady | 10 | 10 | 1166.82 |
+| igamma | 60 | 60 | 1532.42 |
+| comparator | 90 | 90 | 628.02 |
+| loop | 24 | 24 | 54.99 |
+| output | 3 | 3 | 33.52 |
+| idle | 7 | 7 | 571.31 |
+| startup | 6 | 6 | 1094.36 |
+| driver | 33 | 33 | 261.05 |
+| model | 6 | 6 | 889.59 |
+| total | | | 8885.28 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- benches:end -->
@@ -327,15 +327,15 @@ corner:
 <!-- core-benches:begin -->
 | Bench | Runs | Runs timed | CPU time (s) |
 |---|---|---|---|
-| comparator | 90 | 90 | 625.41 |
-| total | | | 625.41 |
+| comparator | 90 | 90 | 601.09 |
+| total | | | 601.09 |
 
 CPU time is the analysis time that ngspice prints, summed over every run of a bench. A run that stopped before printing it is left out of the sum.
 <!-- core-benches:end -->
 
-Together the two configurations took 8561 s (143 CPU-minutes) of ngspice
-analysis time, and the whole `.ci/run` took 20 min 32 s of wall time on 8
-cores in a clean clone (reports written 2026-12-24 17:52 and 17:53 UTC).
+Together the two configurations took 9486 s (158 CPU-minutes) of ngspice
+analysis time, and the whole `.ci/run` took 22 min 38 s of wall time on 8
+cores in a clean clone (reports written 2026-12-24 18:32 and 18:34 UTC).
 The level bench's 30 operating points in each run take seconds; its time
 is that of the two whole-circuit runs at 15 mA.
 The analysis time that ngspice prints grows when eight runs share the
